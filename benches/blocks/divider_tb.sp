@@ -1,0 +1,118 @@
+* divider block bench
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.include circuits/divider.spice
+
+.param vsupply=1.20
+.param fin=2.44g
+.param amplitude=0.4
+.param tsettle=10n
+.param tstop={tsettle+18*8/fin}
+.temp 27
+.options method=gear reltol=1e-4
+
+* Supplies
+Vdd vdd 0 {vsupply}
+Vbias vbias 0 {vsupply}
+
+* Bias as the bias block makes it
+Ibd vbias vbd 25u
+XMbd vbd vbd 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
+Icm vbias vreplica 50u
+XMcm vreplica vreplica 0 0 sg13_lv_nmos w=5u l=0.13u ng=1
+Vlift vlift 0 0.25
+Ecm vcm vlift vreplica 0 1
+
+* Follower outputs, 300 ohm source
+Vsp sp 0 SIN(0.65 {amplitude} {fin})
+Vsn sn 0 SIN(0.65 {-amplitude} {fin})
+Rsp sp fol_p 300
+Rsn sn fol_n 300
+Cbp fol_p 0 80f $ buffer input and wiring on the same follower
+Cbn fol_n 0 80f
+
+Vfrequency frequency 0 {fin}
+
+Xdut fol_p fol_n divclk vbd vcm vdd 0 divider
+Cload divclk 0 20f
+
+* Start imbalance
+* The operating point of the symmetric latches is balanced and the transient would hold it there; start each stage 40 mV off balance as noise would.
+.ic v(xdut.x1.m)={vsupply-0.18} v(xdut.x1.mn)={vsupply-0.22} v(xdut.x2.m)={vsupply-0.18} v(xdut.x2.mn)={vsupply-0.22}
++ v(xdut.x3.m)={vsupply-0.18} v(xdut.x3.mn)={vsupply-0.22}
+
+.control
+save v(fol_p) v(fol_n) v(divclk) v(vdd) v(frequency) i(vdd)
+save v(xdut.x1.xmaster.tail) v(xdut.x1.xslave.tail) v(xdut.x2.xmaster.tail) v(xdut.x2.xslave.tail)
+save v(xdut.x3.xmaster.tail) v(xdut.x3.xslave.tail)
+save @n.xdut.x1.xmaster.xmtail.nsg13_lv_nmos[vdss] @n.xdut.x1.xslave.xmtail.nsg13_lv_nmos[vdss]
+save @n.xdut.x2.xmaster.xmtail.nsg13_lv_nmos[vdss] @n.xdut.x2.xslave.xmtail.nsg13_lv_nmos[vdss]
+save @n.xdut.x3.xmaster.xmtail.nsg13_lv_nmos[vdss] @n.xdut.x3.xslave.xmtail.nsg13_lv_nmos[vdss]
+op
+let fin = v(frequency)
+let tstop = 15n + 17.5*8/fin
+tran 5p $&tstop 0 10p
+
+* Measurements
+* A failed meas leaves its vector as it was, so start each at a value that fails the figures.
+let fin = v(frequency)[0]
+let tsettle = 15n
+let vhalf = v(vdd)[0]/2
+let t1 = 0
+let t2 = 0
+let high_v = 0
+let low_v = v(vdd)[0]
+meas tran t1 when v(divclk)=$&vhalf rise=1 td=$&tsettle
+meas tran t2 when v(divclk)=$&vhalf rise=17 td=$&tsettle
+meas tran high_v max v(divclk) from=$&t1 to=$&t2
+meas tran low_v min v(divclk) from=$&t1 to=$&t2
+meas tran supply avg i(vdd) from=$&t1 to=$&t2
+meas tran fol_max max v(fol_p) from=$&t1 to=$&t2
+meas tran fol_min min v(fol_p) from=$&t1 to=$&t2
+
+* Tail margins of the latches
+let h1 = v(xdut.x1.xmaster.tail) - @n.xdut.x1.xmaster.xmtail.nsg13_lv_nmos[vdss]
+let h2 = v(xdut.x1.xslave.tail) - @n.xdut.x1.xslave.xmtail.nsg13_lv_nmos[vdss]
+let h3 = v(xdut.x2.xmaster.tail) - @n.xdut.x2.xmaster.xmtail.nsg13_lv_nmos[vdss]
+let h4 = v(xdut.x2.xslave.tail) - @n.xdut.x2.xslave.xmtail.nsg13_lv_nmos[vdss]
+let h5 = v(xdut.x3.xmaster.tail) - @n.xdut.x3.xmaster.xmtail.nsg13_lv_nmos[vdss]
+let h6 = v(xdut.x3.xslave.tail) - @n.xdut.x3.xslave.xmtail.nsg13_lv_nmos[vdss]
+meas tran m1 min h1 from=$&t1 to=$&t2
+meas tran m2 min h2 from=$&t1 to=$&t2
+meas tran m3 min h3 from=$&t1 to=$&t2
+meas tran m4 min h4 from=$&t1 to=$&t2
+meas tran m5 min h5 from=$&t1 to=$&t2
+meas tran m6 min h6 from=$&t1 to=$&t2
+let margins = vector(6)
+let margins[0] = m1
+let margins[1] = m2
+let margins[2] = m3
+let margins[3] = m4
+let margins[4] = m5
+let margins[5] = m6
+let margin = vecmin(margins)
+
+* Tone cycles per divided cycle
+* Take the mean divided period in tone periods: counting tone zero crossings between divided edges miscounts by one whenever an edge lands within a time step of a crossing.
+let ratio = fin*(t2 - t1)/16
+
+* Figures
+let full = (high_v ge 0.9*v(vdd)[0]) and (low_v le 0.1*v(vdd)[0])
+let divide_ratio = ratio*full
+let input_mvpk = 1000*(fol_max - fol_min)/2
+let supply_ma = -1000*supply
+let tail_margin_mv = 1000*margin
+let high_pct = 100*high_v/v(vdd)[0]
+let low_pct = 100*low_v/v(vdd)[0]
+echo "divide_ratio = $&divide_ratio"
+echo "divclk_high_pct = $&high_pct"
+echo "divclk_low_pct = $&low_pct"
+echo "input_mvpk = $&input_mvpk"
+echo "supply_ma = $&supply_ma"
+echo "tail_margin_mv = $&tail_margin_mv"
+.endc
+.end

@@ -1,0 +1,58 @@
+"""Figures of the chain bench from the waveforms its deck wrote."""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from skirttrim import measure, tank  # noqa: E402
+
+T_ENABLE = 5e-9
+SETTLED = (200e-9, 250e-9)
+
+
+def ac_record(path):
+    data = measure.read_wrdata(path, ["zreal", "zimag"], scale="frequency")
+    return {"frequency": data["frequency"], "real": data["zreal"], "imag": data["zimag"]}
+
+
+def main(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    wave = measure.read_wrdata(folder / "chain.txt", ["tank", "out", "divided", "supply", "source_p", "source_n", "vdsat"])
+    time = wave["time"]
+    settled = (time >= SETTLED[0]) & (time <= SETTLED[1])
+
+    # small-signal loop gain before the tank grows
+    gain = tank.loop_gain(ac_record(folder / "tank_passive.txt"), ac_record(folder / "tank_active.txt"))
+    print(f"loop_gain = {gain:.3f}")
+
+    # settled tone, then start-up against it
+    measure.settle_time(time, wave["tank"], *SETTLED)
+    t90 = measure.rise_time_to_fraction(time, wave["tank"], T_ENABLE, 0.9, *SETTLED)
+    print(f"t90_ns = {(t90 - T_ENABLE) * 1e9:.2f}")
+    print(f"tank_vpk = {np.mean(measure.cycle_amplitudes(time[settled], wave['tank'][settled])[1]) / 2:.4f}")
+    print(f"f_mhz = {measure.frequency(time, wave['tank'], *SETTLED) / 1e6:.2f}")
+
+    # output tone and divided clock
+    _, swings = measure.cycle_amplitudes(time[settled], wave["out"][settled])
+    print(f"swing_mvpp = {np.mean(swings) * 1e3:.1f}")
+    divided = wave["divided"][settled]
+    print(f"divclk_low_v = {divided.min():.3f}")
+    print(f"divclk_high_v = {divided.max():.3f}")
+    if divided.min() > 0.1 * vdd or divided.max() < 0.9 * vdd:
+        raise measure.MeasureError("divclk does not reach full logic levels in the settled window")
+    ratio = measure.divide_ratio(time, wave["out"], wave["divided"], 150e-9, SETTLED[1], vdd / 2)
+    print(f"divide_ratio = {ratio:.4f}")
+
+    # supply power, time-weighted over the settled window
+    current = np.trapezoid(wave["supply"][settled], time[settled]) / (time[settled][-1] - time[settled][0])
+    print(f"supply_mw = {current * vdd * 1e3:.3f}")
+
+    # tails: lowest drain voltage over the settled cycles, less saturation voltage
+    lowest = min(wave["source_p"][settled].min(), wave["source_n"][settled].min())
+    print(f"tail_margin_mv = {(lowest - wave['vdsat'][settled].max()) * 1e3:.1f}")
+
+
+if __name__ == "__main__":
+    main(pathlib.Path(os.environ["SIGNOFF_DIR"]))
