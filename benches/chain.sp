@@ -55,6 +55,12 @@ Ereplica replica_gate 0 xdut.vbn 0 1
 Vreplica replica_drain 0 0.6
 XMreplica replica_drain replica_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
 
+* the same for the buffer's and the divider's tails
+Ebuffer buffer_gate 0 xdut.vbb 0 1
+XMbuffer replica_drain buffer_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
+Edivider divider_gate 0 xdut.vbd 0 1
+XMdivider replica_drain divider_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -93,6 +99,9 @@ reset
 
 * start-up from enable
 save v(xdut.tank_p) v(xdut.tank_n) v(outp) v(outn) v(divclk) v(xdut.xcore.xpair.source_p) v(xdut.xcore.xpair.source_n) i(Vdd) @n.xmreplica.nsg13_lv_nmos[vdss]
+save @n.xmbuffer.nsg13_lv_nmos[vdss] @n.xmdivider.nsg13_lv_nmos[vdss] v(xdut.xbuffer.tail)
+save v(xdut.xdivider.x1.xmaster.tail) v(xdut.xdivider.x1.xslave.tail) v(xdut.xdivider.x2.xmaster.tail)
+save v(xdut.xdivider.x2.xslave.tail) v(xdut.xdivider.x3.xmaster.tail) v(xdut.xdivider.x3.xslave.tail)
 tran 20p 250n
 let tank = v(xdut.tank_p)-v(xdut.tank_n)
 let out = v(outp)-v(outn)
@@ -102,5 +111,14 @@ let source_n = v(xdut.xcore.xpair.source_n)
 let vdsat = @n.xmreplica.nsg13_lv_nmos[vdss]
 let divided = v(divclk)
 wrdata chain.txt tank out divided supply source_p source_n vdsat
+let buffer_margin = v(xdut.xbuffer.tail) - @n.xmbuffer.nsg13_lv_nmos[vdss]
+let divider_vdsat = @n.xmdivider.nsg13_lv_nmos[vdss]
+let latch1m = v(xdut.xdivider.x1.xmaster.tail) - divider_vdsat
+let latch1s = v(xdut.xdivider.x1.xslave.tail) - divider_vdsat
+let latch2m = v(xdut.xdivider.x2.xmaster.tail) - divider_vdsat
+let latch2s = v(xdut.xdivider.x2.xslave.tail) - divider_vdsat
+let latch3m = v(xdut.xdivider.x3.xmaster.tail) - divider_vdsat
+let latch3s = v(xdut.xdivider.x3.xslave.tail) - divider_vdsat
+wrdata cml.txt buffer_margin latch1m latch1s latch2m latch2s latch3m latch3s
 .endc
 .end

@@ -53,6 +53,14 @@ def main(folder):
     lowest = min(wave["source_p"][settled].min(), wave["source_n"][settled].min())
     print(f"tail_margin_mv = {(lowest - wave['vdsat'][settled].max()) * 1e3:.1f}")
 
+    # CML tails of the buffer and the divider, same rule
+    names = ["buffer_margin", "latch1m", "latch1s", "latch2m", "latch2s", "latch3m", "latch3s"]
+    cml = measure.read_wrdata(folder / "cml.txt", names)
+    window = (cml["time"] >= SETTLED[0]) & (cml["time"] <= SETTLED[1])
+    least, index = measure.least([cml[name][window].min() for name in names])
+    print(f"cml_margin_mv = {least * 1e3:.1f}")
+    print(f"cml_margin_tail = {index}")
+
 
 if __name__ == "__main__":
     main(pathlib.Path(os.environ["SIGNOFF_DIR"]))

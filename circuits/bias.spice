@@ -8,7 +8,7 @@ XMinvn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * reference branch
 * The reference keeps sinking iref while en is low. It draws nothing from vdd, and the source's 0.5 pF then need not be recharged at enable.
-* Rref: 5.7 kohm lifts the cascode gate 0.29 V above refgate, which holds the reference drain at 0.25 to 0.30 V like the tails'
+* Rref: 5.7 kohm lifts the cascode gate 0.28 V above refgate, which holds the reference drain at 0.25 to 0.31 V
 XRref iref refgate vss rppd w=1u l=22u
 * cascode: 4 fingers at half the density stay in weak inversion with only VGS - VDS (about 0.1 V) across them
 XMrefcas refgate iref refmid vss sg13_lv_nmos w=20u l=0.5u ng=4
@@ -19,7 +19,7 @@ XMref refmid refgate vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 * copy: same 2 fingers and cascode as the reference, 50 uA into the master
 XMcopy copymid refgate vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 XMcopycas copydrain iref copymid vss sg13_lv_nmos w=20u l=0.5u ng=4
-* enable switch: 10 um drops under 50 mV at 1.14 V with its source near 0.5 V
+* enable switch: 10 um drops about 50 mV with its source near 0.5 V
 XMcopyon pgate en copydrain vss sg13_lv_nmos w=10u l=0.13u ng=2
 * master: 10 fingers of 5 uA; l=1u halves the ratio error from unequal VSD, and the low density keeps VSD(sat) near 0.15 V for ivar
 XMpmaster pgate pgate vdd vdd sg13_lv_pmos w=25u l=1u ng=10
@@ -61,7 +61,7 @@ XMd midd vbd vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 XMoffd vbd enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * varactor replica current
-* 4 fingers of 5 uA; the 1 um length keeps 19 uA with ivar at 0.9 V on a 1.14 V supply
+* 4 fingers of 5 uA; the 1 um length keeps 18.6 uA with ivar at 0.9 V on a 1.14 V supply
 XMpvar ivar pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=4
 
 * CML common mode

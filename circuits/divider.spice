@@ -19,20 +19,20 @@ Xmaster qn q ck ckn m mn vbd vdd vss cml_latch tailfingers={tailfingers} clockfi
 + pairfingers={pairfingers} loadlength={loadlength}
 Xslave m mn ckn ck q qn vbd vdd vss cml_latch tailfingers={tailfingers} clockfingers={clockfingers}
 + pairfingers={pairfingers} loadlength={loadlength}
-XCm m vss cparasitic c=5f
-XCmn mn vss cparasitic c=5f
-XCq q vss cparasitic c=5f
-XCqn qn vss cparasitic c=5f
+XCm m vss cparasitic c=5f $ estimated wire load
+XCmn mn vss cparasitic c=5f $ estimated wire load
+XCq q vss cparasitic c=5f $ estimated wire load
+XCqn qn vss cparasitic c=5f $ estimated wire load
 .ends cml_half
 
 * AC coupling to vcm
 .subckt coupling a an b bn vcm vss side=10u
-XCa a b cap_cmim w={side} l={side} $ about three times the gate load it drives
+XCa a b cap_cmim w={side} l={side} $ at least 2.5 times the gate load it drives
 XCan an bn cap_cmim w={side} l={side} $ as XCa
 XRa b vcm vss rppd w=0.5u l=20u $ about 10 kohm, settles the coupling in a few ns and passes 250 MHz
 XRan bn vcm vss rppd w=0.5u l=20u $ as XRa
-XCwa b vss cparasitic c=5f
-XCwan bn vss cparasitic c=5f
+XCwa b vss cparasitic c=5f $ estimated wire load
+XCwan bn vss cparasitic c=5f $ estimated wire load
 .ends coupling
 
 .subckt divider fol_p fol_n divclk vbd vcm vdd vss

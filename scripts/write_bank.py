@@ -2,7 +2,7 @@
 import pathlib
 
 UNIT_SIDE_UM = 2.8          # 2.8 x 2.8 um cap_cmim, 11.8 fF a side
-SWITCH_UNIT_UM = 2.0        # switch width per unit capacitor
+SWITCH_UNIT_UM = 2.5        # switch width per unit capacitor
 BITS = 6
 
 lines = [
@@ -25,7 +25,7 @@ for bit in range(BITS):
         lines.append(f"XCp{bit}_{unit} tank_p side_p{bit} cap_cmim w={UNIT_SIDE_UM}u l={UNIT_SIDE_UM}u")
         lines.append(f"XCn{bit}_{unit} tank_n side_n{bit} cap_cmim w={UNIT_SIDE_UM}u l={UNIT_SIDE_UM}u")
     lines.append(f"XMs{bit} side_p{bit} code{bit} side_n{bit} vss sg13_lv_nmos w={width:g}u l=0.13u ng={fingers}"
-                 f" $ {width:g} um keeps the switch Q near 60 against {units} unit(s)")
+                 f" $ {width:g} um keeps the switch Q near 70 against {units} unit(s)")
     lines.append(f"XMbp{bit} hold{bit} code{bit} mid vdd sg13_lv_pmos w=0.5u l=0.13u $ bias only, no dc load")
     lines.append(f"XMbn{bit} hold{bit} code{bit} vss vss sg13_lv_nmos w=0.5u l=0.13u $ bias only, no dc load")
     lines.append(f"XRp{bit} side_p{bit} hold{bit} vss rppd w=0.5u l=100u $ 52 kohm, loads the tank far less than the coil")

@@ -60,6 +60,8 @@ def deck(header, netlist, codes, plateaus, temperature=None, probes=()):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'circuits/skirttrim.spice'}",
+        "* trapezoidal at 7 ps: within 2 MHz of a 2 ps gear run, where gear at its own step read 17 MHz low",
+        ".options method=trap reltol=1e-3",
     ]
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
@@ -90,7 +92,7 @@ def deck(header, netlist, codes, plateaus, temperature=None, probes=()):
             f"alterparam code={code}",
             "reset",
             "save v(xdut.tank_p) v(xdut.tank_n) " + " ".join(probes),
-            f"tran 20p {stop:.4g}",
+            f"tran 7p {stop:.4g} 0 7p",
             "let tank = v(xdut.tank_p)-v(xdut.tank_n)",
             f"wrdata code{code}.txt tank " + " ".join(probes),
             "destroy all",

@@ -29,11 +29,13 @@ XMtaild draind vbd 0 0 sg13_lv_nmos w=300u l=0.5u ng=60
 Vdrainn drainn 0 0.3
 Vdrainf drainf 0 0.3
 Vdrainb drainb 0 0.3
-* the divider's tail drain toggles from 200 ns to show how much of it reaches vbn
+* The divider's tail drain toggles from 200 ns, to show how much of its kick reaches vbn.
 Vdraind draind 0 pulse(0.3 0.5 200n 50p 50p 360p 820p)
 
-* varactor replica held at the top of its range
+* ivar at the top of its range
 Vivar ivar 0 0.9
+
+* vcm wiring
 XCvcm vcm 0 cparasitic c=50f
 
 .options method=gear reltol=1e-4

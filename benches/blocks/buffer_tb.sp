@@ -30,7 +30,7 @@ Vsp sp 0 SIN(0.65 {amplitude} {fin})
 Vsn sn 0 SIN(0.65 {-amplitude} {fin})
 Rsp sp fol_p 300
 Rsn sn fol_n 300
-Cdp fol_p 0 60f $ divider input and wiring on the same follower
+Cdp fol_p 0 60f $ divider input (about 45 fF) and wiring on the same follower
 Cdn fol_n 0 60f
 Vfrequency frequency 0 {fin}
 
@@ -84,11 +84,13 @@ let fin = $tone
 let window = (time ge tstart) and (time lt tend)
 let phase = 2*pi*fin*time
 let weight = mean(window)
-let a1 = sqrt(mean(vout*cos(phase)*window)^2 + mean(vout*sin(phase)*window)^2)/weight
-let a2 = sqrt(mean(vout*cos(2*phase)*window)^2 + mean(vout*sin(2*phase)*window)^2)/weight
-let a3 = sqrt(mean(vout*cos(3*phase)*window)^2 + mean(vout*sin(3*phase)*window)^2)/weight
+let a1 = 2*sqrt(mean(vout*cos(phase)*window)^2 + mean(vout*sin(phase)*window)^2)/weight
+let a2 = 2*sqrt(mean(vout*cos(2*phase)*window)^2 + mean(vout*sin(2*phase)*window)^2)/weight
+let a3 = 2*sqrt(mean(vout*cos(3*phase)*window)^2 + mean(vout*sin(3*phase)*window)^2)/weight
 let hd2_dbc = 20*log10(a2/a1)
 let hd3_dbc = 20*log10(a3/a1)
+let tone_mvpk = 1000*a1
+echo "tone_mvpk = $&tone_mvpk"
 echo "hd2_dbc = $&hd2_dbc"
 echo "hd3_dbc = $&hd3_dbc"
 .endc

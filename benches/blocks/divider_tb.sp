@@ -10,8 +10,6 @@
 .param vsupply=1.20
 .param fin=2.44g
 .param amplitude=0.4
-.param tsettle=10n
-.param tstop={tsettle+18*8/fin}
 .temp 27
 .options method=gear reltol=1e-4
 
@@ -32,18 +30,13 @@ Vsp sp 0 SIN(0.65 {amplitude} {fin})
 Vsn sn 0 SIN(0.65 {-amplitude} {fin})
 Rsp sp fol_p 300
 Rsn sn fol_n 300
-Cbp fol_p 0 80f $ buffer input and wiring on the same follower
+Cbp fol_p 0 80f $ buffer input (about 65 fF) and wiring on the same follower
 Cbn fol_n 0 80f
 
 Vfrequency frequency 0 {fin}
 
 Xdut fol_p fol_n divclk vbd vcm vdd 0 divider
 Cload divclk 0 20f
-
-* Start imbalance
-* The operating point of the symmetric latches is balanced and the transient would hold it there; start each stage 40 mV off balance as noise would.
-.ic v(xdut.x1.m)={vsupply-0.18} v(xdut.x1.mn)={vsupply-0.22} v(xdut.x2.m)={vsupply-0.18} v(xdut.x2.mn)={vsupply-0.22}
-+ v(xdut.x3.m)={vsupply-0.18} v(xdut.x3.mn)={vsupply-0.22}
 
 .control
 save v(fol_p) v(fol_n) v(divclk) v(vdd) v(frequency) i(vdd)
@@ -100,15 +93,33 @@ let margin = vecmin(margins)
 * Take the mean divided period in tone periods: counting tone zero crossings between divided edges miscounts by one whenever an edge lands within a time step of a crossing.
 let ratio = fin*(t2 - t1)/16
 
+* Every divided period on its own, so that 7 and 9 in turn cannot pass as 8
+let worst_error = 0
+let previous = t1
+let k = 2
+while k le 17
+  let edge = 0
+  meas tran edge when v(divclk)=$&vhalf rise=$&k td=$&tsettle
+  let error = abs(fin*(edge - previous) - 8)
+  if error gt worst_error
+    let worst_error = error
+  end
+  let previous = edge
+  let k = k + 1
+end
+
 * Figures
 let full = (high_v ge 0.9*v(vdd)[0]) and (low_v le 0.1*v(vdd)[0])
-let divide_ratio = ratio*full
+let steady = worst_error lt 0.25
+let divide_ratio = ratio*full*steady
+let period_error_cycles = worst_error
 let input_mvpk = 1000*(fol_max - fol_min)/2
 let supply_ma = -1000*supply
 let tail_margin_mv = 1000*margin
 let high_pct = 100*high_v/v(vdd)[0]
 let low_pct = 100*low_v/v(vdd)[0]
 echo "divide_ratio = $&divide_ratio"
+echo "period_error_cycles = $&period_error_cycles"
 echo "divclk_high_pct = $&high_pct"
 echo "divclk_low_pct = $&low_pct"
 echo "input_mvpk = $&input_mvpk"

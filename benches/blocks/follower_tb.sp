@@ -34,7 +34,7 @@ save v(fol_p) v(fol_n) v(tank_p) v(tank_n) v(sourcep) i(Vdd)
 + @n.xfollower.xmtn.nsg13_lv_nmos[vds] @n.xfollower.xmtn.nsg13_lv_nmos[vdss]
 tran 1p 12n 0 1p
 
-* settled window: nine cycles from 8 ns
+* nine settled cycles from 8 ns
 meas tran fol_dc_v avg v(fol_p) from=8n to=11.68852459n
 meas tran fol_n_dc_v avg v(fol_n) from=8n to=11.68852459n
 meas tran fol_max max v(fol_p) from=8n to=11.68852459n
@@ -53,7 +53,7 @@ let fol_n_swing_v = (fol_n_max - fol_n_min)/2
 let tail_margin_mv = 1e3*min(margin_p_min, margin_n_min)
 let supply_ma = -supply_ma*1e3
 
-* gate load on the tank: quadrature part of the fundamental drive current
+* tank load from the quadrature drive current
 linearize v(sourcep) v(tank_p)
 let drive = (v(sourcep) - v(tank_p))/10
 let omega = 2*pi*2.44e9

@@ -1,0 +1,27 @@
+# skirttrim build and checks
+PYTHON ?= python3
+CONFIG = signoff/skirttrim.toml
+
+.PHONY: setup run test bank signoff corners
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	command -v patch >/dev/null || (apt-get update -qq && apt-get install -y -qq patch)
+
+# whole macro at typical, codes 0 and 63
+run:
+	signoff sim $(CONFIG) chain --corner typical
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+bank:
+	$(PYTHON) scripts/write_bank.py
+
+signoff:
+	signoff run $(CONFIG)
+
+# one bench at every corner, outside CI: make corners BENCH=tuning
+corners:
+	for corner in typical slow_cold slow_hot fast_cold; do \
+		signoff sim $(CONFIG) $(BENCH) --corner $$corner; done

@@ -1,0 +1,54 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and the fix. Unless a note says otherwise,
+the figures come from schematic runs at the corner named.
+
+Coil wound the wrong way
+------------------------
+The first pair sat still after a kick. The coil's second half was written from tank to centre tap, so a
+differential current ran through the coupled halves in opposite senses and the coil gave 1.5 nH instead of
+6 nH. The second half is now written from centre tap to tank, and the pair oscillates at once.
+
+Band placed too high
+--------------------
+With C1 and C2 at 1.2 pF, code 0 ran at 2.97 GHz and code 63 at 2.31 GHz at typical, with 1.5 V peak
+differential at code 0. The bank's range was right but the fixed capacitance too small. C1 and C2 were
+raised to 1.55 pF each, which moved the band to 2.72 to 2.76 GHz at code 0 and 2.18 to 2.21 GHz at code 63
+and gave the pair more start-up margin too.
+
+Bank bias resistors loading the tank
+------------------------------------
+A 20 kohm bias resistor on each switch node loads the tank through the unit capacitors by close to 1/R
+when the switch is off, about 0.3 mS a side over six bits against 1.8 mS for the coil. The resistors are
+52 kohm (100 um of rppd), which costs about 6%.
+
+Slow start at slow_hot, code 63
+-------------------------------
+At slow_hot and code 63 the first pair (160 um at 1.2 mA) had a small-signal loop gain of 1.09 and its
+tone was still growing 200 ns after enable. The loaded Q there is 8.7 against 10.2 for the coil alone,
+most of the difference being the bank switches, and the negative conductance saturates once gm nears
+omega(C1+C2). The pair was widened to 224 um at 1.3 mA a side and the switches to 2.5 um a unit, which
+raised the loop gain to 1.24 and brought t90 to 77 ns. Wider devices and wider switches both pull code 0
+down at the slow corner, so this is a compromise with the coverage rows. The planned loop gain of 1.5 is
+not reached.
+
+Gear integration reads low
+--------------------------
+Gear integration at ngspice's own step read the tone 17 MHz (0.7%) below a run at 2 ps. The tuning,
+carries, k0 and drift runs use trapezoidal integration with a 7 ps step, which came within 2 MHz of the
+2 ps run at code 31 and took 15 s a code. The chain bench keeps gear, because its figures are amplitudes,
+times and currents rather than frequencies.
+
+Tails above their nominal current
+---------------------------------
+The reference branch holds its unit finger at about 0.3 V, but the core tails sit near 0.6 to 0.7 V and
+the follower tails near 0.6 V, and the 0.5 um fingers carry 12 to 18% more there. The core draws about
+1.5 mA a side instead of 1.3 mA at typical. The power row still holds at typical; a branch biased at the
+tails' own drain voltage is left for the next pass.
+
+Follower swing
+--------------
+The followers run at 0.4 mA into about 200 fF of coupling and wiring, so they are slew-limited near 0.2 V
+peak a side instead of the planned 0.4 V. The buffer and divider still meet their rows at typical on that
+swing.

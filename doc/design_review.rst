@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second set of cases was raised against the plan and
+the specification afterwards. Each case below was worked on paper by the reviewers. The last column names
+the bench figure or run that now covers it, or says that it is not covered yet and why. Figures quoted here
+come from schematic runs (``signoff sim``) of the commit that carries this file.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The core could not start at slow_hot, code 63: with a 2 nH coil each half needed a gm/Id of 27.
+     - high
+     - 6 nH coil, pair widened to 224 um at 1.3 mA a side, amplitude taken as current-limited.
+     - ``chain.loop_gain`` (printed at every corner and code) and the startup row. The small-signal loop gain
+       at slow_hot, code 63 is 1.24, short of the planned 1.5; start-up there still reaches 90% in 77 ns.
+       See the design notes.
+   * - DC-coupled CML stages left about 40 mV for their tails at slow_cold.
+     - high
+     - Followers drive the buffer and divider through cap_cmim, inputs biased at vcm through rppd.
+     - ``chain.cml_margin_mv``, the least margin of the buffer and divider tails over a settled cycle,
+       printed at every corner; the function row at slow_cold.
+   * - The varactor midpoint rode on vdd - VT and left 12 MHz of tracking at slow_cold.
+     - high
+     - Varactor AC-coupled, its gate biased from a replica on ivar through rppd.
+     - ``drift.tracking_up_mhz_*`` and ``drift.tracking_down_mhz_*`` at typical, slow_cold and fast_cold.
+       The replica's 0.6 V source comes from ivar times an rppd resistor, so it moves with the resistor
+       corner; that is listed as open.
+   * - A 15 ns tuning point was shorter than a start-up from noise.
+     - high
+     - Tuning benches kick the tank once a code, step vtune through plateaus and take a frequency only from
+       the settled end of each plateau.
+     - ``skirttrim.measure.settled_frequency`` raises a settle error that fails the run (tuning, carries,
+       k0 and drift).
+   * - The carries bench ran 7 of the 15 steps that change three or more bits.
+     - medium
+     - All 15 steps, 8 mismatch samples.
+     - ``carries.overlap_mhz`` with ``carries.overlap_step``.
+   * - trim_search hung without divclk.
+     - medium
+     - Reference-domain time-out, error flag, done still rises.
+     - Not built yet. trim_search is on the pending list with this rule in its entry.
+   * - The CI time did not fit a 2-core machine.
+     - medium
+     - Budget redone.
+     - CI time is recorded in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The drift row read one lucky trim residual per corner, so a die trimmed 5 MHz from 2.44 GHz could
+       pass with 1 MHz of margin.
+     - high
+     - The drift bench takes the worst residual a correct search can leave, half the larger neighbouring
+       step plus one count, on the worse side of the trimmed code.
+     - ``drift.margin_mhz`` is the worst-residual figure; the residual this run happened to find is printed
+       beside it as ``drift.margin_found_mhz``. Mismatch on the step is not included yet.
+   * - Start-up ignored the source loading and body effect of the common-drain pair.
+     - high
+     - C1 and C2 grown to 1.55 pF each (0.77 pF in series) and the loop gain taken from an AC run of the
+       whole enabled macro, which carries both effects.
+     - ``chain.loop_gain``: 1.24 at slow_hot, code 63. The pair's bodies stay on vss, because the kit's
+       low-voltage NMOS has no isolated well here.
+   * - code_in had no defined function.
+     - medium
+     - code follows code_in from reset until start; the result is held from done until the next start or
+       reset.
+     - Not built yet; the rule is in the pending entry for trim_search and its cocotb bench.
+   * - The first trim decision could be taken before vtune had settled at 0.6 V.
+     - medium
+     - The search waits for a tune_ready input after raising hold_tune.
+     - Not built yet; the rule is in the pending entry for trim_search.
