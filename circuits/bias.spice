@@ -27,7 +27,7 @@ XMpmaster pgate pgate vdd vdd sg13_lv_pmos w=25u l=1u ng=10
 XMpoff pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * vbn branch
-* 50 uA: two unit fingers slew the 96-finger core tails in about 10 ns
+* 50 uA: two unit fingers slew the 104-finger core tails in about 10 ns
 XMpn topn pgate vdd vdd sg13_lv_pmos w=25u l=1u ng=10
 * same I R as the reference, so the diode drain matches the reference drain
 XRn topn vbn vss rppd w=1u l=22u
@@ -53,7 +53,7 @@ XMb midb vbb vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 XMoffb vbb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * vbd branch
-* 25 uA: one unit finger for the 60 divider fingers, kept apart from vbn so the divider's kicks stay here
+* 25 uA: one unit finger for the 56 divider fingers, kept apart from vbn so the divider's kicks stay here
 XMpd topd pgate vdd vdd sg13_lv_pmos w=12.5u l=1u ng=5
 XRd topd vbd vss rppd w=1u l=44u
 XMcasd vbd topd midd vss sg13_lv_nmos w=10u l=0.5u ng=2
