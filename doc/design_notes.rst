@@ -43,9 +43,10 @@ times and currents rather than frequencies.
 Tails above their nominal current
 ---------------------------------
 The reference branch holds its unit finger at about 0.3 V, but the core tails sit near 0.6 to 0.7 V and
-the follower tails near 0.6 V, and the 0.5 um fingers carry 12 to 18% more there. The core draws about
-1.5 mA a side instead of 1.3 mA at typical. The power row still holds at typical; a branch biased at the
-tails' own drain voltage is left for the next pass.
+the follower tails near 0.6 V, and the 0.5 um fingers carry 12 to 18% more there. In a block run of the
+first pair (48-finger tails) with the bias block at typical, each tail carried 1.49 mA against 1.2 mA
+planned. The power row still holds at typical; a branch biased at the tails' own drain voltage is left for
+the next pass.
 
 Follower swing
 --------------

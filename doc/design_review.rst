@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second set of cases was raised against the plan and
-the specification afterwards. Each case below was worked on paper by the reviewers. The last column names
+The plan went through a design review before design work began, and a second set of cases was raised
+against the plan and the specification afterwards. Each case below was worked from the plan and the
+specification without simulation. The last column names
 the bench figure or run that now covers it, or says that it is not covered yet and why. Figures quoted here
 come from schematic runs (``signoff sim``) of the commit that carries this file.
 
