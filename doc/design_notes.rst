@@ -20,8 +20,19 @@ and gave the pair more start-up margin too.
 Bank bias resistors loading the tank
 ------------------------------------
 A 20 kohm bias resistor on each switch node loads the tank through the unit capacitors by close to 1/R
-when the switch is off, about 0.3 mS a side over six bits against 1.8 mS for the coil. The resistors are
-52 kohm (100 um of rppd), which costs about 6%.
+when the switch is off, about 0.3 mS a side over six bits against 1.8 mS for the coil. The resistors were
+made 52 kohm (100 um of rppd), which costs about 6%.
+
+Weak low bits and wide carry steps
+----------------------------------
+With 100 um of rppd on each switch node, every bit carried about 5 fF of resistor capacitance whatever its
+size. That fixed load takes a larger share of a small bit's swing, so the low bits came out weak: at
+slow_cold an AC run of the bank alone gave bit weights of 1, 2.28, 5.07, 10.6, 21.7 and 44.0 LSB. The step
+from code 15 to 16 was 19.5 MHz against about 8 MHz elsewhere, and the drift bench, which takes the worst
+residual a correct search can leave (half the larger neighbouring step plus one count), read 1.43 MHz of
+margin at slow_cold, code 16, against 3 MHz. The bias resistors are now rhigh, w=0.5u l=19u (62 kohm at
+typical), with about a tenth of the parasitic. The same AC run gives weights of 1, 2.07, 4.37, 8.88, 17.9
+and 35.9 LSB.
 
 Slow start at slow_hot, code 63
 -------------------------------
