@@ -42,7 +42,16 @@ most of the difference being the bank switches, and the negative conductance sat
 omega(C1+C2). The pair was widened to 224 um at 1.3 mA a side and the switches to 2.5 um a unit, which
 raised the loop gain to 1.24 and brought t90 to 77 ns. Wider devices and wider switches both pull code 0
 down at the slow corner, so this is a compromise with the coverage rows. The planned loop gain of 1.5 is
-not reached.
+not reached, and the project's loop_gain row stays open.
+
+A third way was worked out on paper and not simulated. With source loading, the negative conductance of a
+common-drain pair peaks where gm equals omega(C1+C2), and the peak is set by the series value of C1 and C2
+alone, so changing their ratio, the width or the current cannot lift it past that peak. Scaling the design
+review's estimate (a peak of 0.94 at 0.55 pF in series) to the 0.77 pF used here gives a peak near 1.3,
+and a peak of 1.5 needs about 0.88 pF in series. That adds about 55 fF across the tank, about 9% of the
+0.62 pF that 6 nH needs at 2.62 GHz, and would move the top of the band down by about 110 MHz, where the
+slow corners have 20 MHz above the 2600 MHz row. The loop gain can only be raised together with a smaller
+fixed capacitance elsewhere (bank switch parasitics, wiring) or a different coil.
 
 Gear integration reads low
 --------------------------
