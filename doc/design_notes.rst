@@ -50,7 +50,8 @@ alone, so changing their ratio, the width or the current cannot lift it past tha
 review's estimate (a peak of 0.94 at 0.55 pF in series) to the 0.77 pF used here gives a peak near 1.3,
 and a peak of 1.5 needs about 0.88 pF in series. That adds about 55 fF across the tank, about 9% of the
 0.62 pF that 6 nH needs at 2.62 GHz, and would move the top of the band down by about 110 MHz, where the
-slow corners have 20 MHz above the 2600 MHz row. The loop gain can only be raised together with a smaller
+slow corners have 36 MHz above the 2600 MHz row (2635.7 MHz at slow_hot in the CI run of commit
+776335d). The loop gain can only be raised together with a smaller
 fixed capacitance elsewhere (bank switch parasitics, wiring) or a different coil.
 
 Gear integration reads low

@@ -76,8 +76,9 @@ Second review
      - high
      - C1 and C2 grown to 1.55 pF each (0.77 pF in series) and the loop gain taken from an AC run of the
        whole enabled macro, which carries both effects.
-     - ``chain.loop_gain``: 1.24 at slow_hot, code 63. The pair's bodies stay on vss, because the kit's
-       low-voltage NMOS has no isolated well here.
+     - The project's own loop_gain row (``chain.loop_gain`` at least 1.5 at slow_hot, code 63) misses at
+       1.24 and is on the pending list; the startup row is met there. The pair's bodies stay on vss, because
+       the kit's low-voltage NMOS has no isolated well here.
    * - code_in had no defined function.
      - medium
      - code follows code_in from reset until start; the result is held from done until the next start or
