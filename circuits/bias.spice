@@ -27,7 +27,7 @@ XMpmaster pgate pgate vdd vdd sg13_lv_pmos w=25u l=1u ng=10
 XMpoff pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * vbn branch
-* 50 uA: two unit fingers slew the 104-finger core tails in about 10 ns
+* 50 uA: two unit fingers slew the 112-finger core tails in about 10 ns
 XMpn topn pgate vdd vdd sg13_lv_pmos w=25u l=1u ng=10
 * same I R as the reference, so the diode drain matches the reference drain
 XRn topn vbn vss rppd w=1u l=22u

@@ -1,17 +1,25 @@
 * Differential common-drain Colpitts pair
 .subckt pair tank_p tank_n vbn vdd vss
-* gain devices: 224 um at 1.3 mA, gm near 20 mS a side; wider buys little once gm nears omega(C1+C2)
-XMp vdd tank_p source_p vss sg13_lv_nmos w=224u l=0.13u ng=28
-XMn vdd tank_n source_n vss sg13_lv_nmos w=224u l=0.13u ng=28
+* gain devices: 224 um at 1.4 mA, gm near 21 mS a side, half of omega(C1+C2) at 2.09 GHz, so more gm
+* still raises the loop gain; wider devices would add gate load and pull the top of the band down
+* bodies tied to their sources, so no body transconductance loads the source
+XMp vdd tank_p source_p source_p sg13_lv_nmos w=224u l=0.13u ng=28
+XMn vdd tank_n source_n source_n sg13_lv_nmos w=224u l=0.13u ng=28
+
+* isolated p-wells for the two bodies: 12 x 20 um holds 28 fingers of 8 um; its well to n-well
+* junction puts about 0.155 pF from each source to vdd at 0.45 V (ss, 2.1 GHz)
+XIp source_p vdd vss isolbox w=12u l=20u
+XIn source_n vdd vss isolbox w=12u l=20u
 
 * C1: gate to source, 1.55 pF, large against gm/omega so the source barely loads the loop
 XC1p tank_p source_p cap_cmim w=32.1u l=32.1u
 XC1n tank_n source_n cap_cmim w=32.1u l=32.1u
 
-* C2: one differential cap of C2/2 = 0.77 pF, so the common mode sees no feedback divider
-XC2 source_p source_n cap_cmim w=22.7u l=22.7u
+* C2: one differential cap, 0.69 pF, so the common mode sees only the wells' small capacitance; with the wells'
+* 0.155 pF a side to vdd the source still sees C2/2 = 0.77 pF differential in all
+XC2 source_p source_n cap_cmim w=21.5u l=21.5u
 
-* tails: 52 unit fingers each, 1.3 mA from vbn, for start-up at slow_hot and code 63
-XMtp source_p vbn vss vss sg13_lv_nmos w=260u l=0.5u ng=52
-XMtn source_n vbn vss vss sg13_lv_nmos w=260u l=0.5u ng=52
+* tails: 56 unit fingers each, 1.4 mA from vbn, for start-up at slow_hot and code 63
+XMtp source_p vbn vss vss sg13_lv_nmos w=280u l=0.5u ng=56
+XMtn source_n vbn vss vss sg13_lv_nmos w=280u l=0.5u ng=56
 .ends pair

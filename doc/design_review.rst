@@ -20,10 +20,10 @@ First review
      - Covered by
    * - The core could not start at slow_hot, code 63: with a 2 nH coil each half needed a gm/Id of 27.
      - high
-     - 6 nH coil, pair widened to 224 um at 1.3 mA a side, amplitude taken as current-limited.
-     - ``chain.loop_gain`` (printed at every corner and code) and the startup row. The small-signal loop gain
-       at slow_hot, code 63 is 1.24, short of the planned 1.5; start-up there still reaches 90% in 77 ns.
-       See the design notes.
+     - 6 nH coil, pair widened to 224 um at 1.4 mA a side in isolated wells tied to the sources,
+       amplitude taken as current-limited.
+     - ``chain.loop_gain`` (printed at every corner and code), the project's loop_gain row (at least 1.5
+       at slow_hot, code 63) and the startup row. See the design notes.
    * - DC-coupled CML stages left about 40 mV for their tails at slow_cold.
      - high
      - Followers drive the buffer and divider through cap_cmim, inputs biased at vcm through rppd.
@@ -74,11 +74,10 @@ Second review
        beside it as ``drift.margin_found_mhz``. Mismatch on the step is not included yet.
    * - Start-up ignored the source loading and body effect of the common-drain pair.
      - high
-     - C1 and C2 grown to 1.55 pF each (0.77 pF in series) and the loop gain taken from an AC run of the
-       whole enabled macro, which carries both effects.
-     - The project's own loop_gain row (``chain.loop_gain`` at least 1.5 at slow_hot, code 63) misses at
-       1.24 and is on the pending list; the startup row is met there. The pair's bodies stay on vss, because
-       the kit's low-voltage NMOS has no isolated well here.
+     - C1 and C2 grown to 1.55 pF each (0.77 pF in series); each gain device in the kit's isolated p-well
+       (isolbox) with its body tied to its source; tails raised to 1.4 mA; the loop gain taken from AC runs
+       of the whole enabled macro, which carry source loading and the wells.
+     - The project's own loop_gain row: ``chain.loop_gain`` at least 1.5 at slow_hot, code 63.
    * - code_in had no defined function.
      - medium
      - code follows code_in from reset until start; the result is held from done until the next start or

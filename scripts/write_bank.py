@@ -28,7 +28,7 @@ for bit in range(BITS):
                  f" $ {width:g} um keeps the switch Q near 70 against {units} unit(s)")
     lines.append(f"XMbp{bit} hold{bit} code{bit} mid vdd sg13_lv_pmos w=0.5u l=0.13u $ bias only, no dc load")
     lines.append(f"XMbn{bit} hold{bit} code{bit} vss vss sg13_lv_nmos w=0.5u l=0.13u $ bias only, no dc load")
-    lines.append(f"XRp{bit} side_p{bit} hold{bit} vss rhigh w=0.5u l=19u $ about 52 kohm; rhigh has a tenth of the 100 um rppd's parasitic, which made the small bits weak")
+    lines.append(f"XRp{bit} side_p{bit} hold{bit} vss rhigh w=0.5u l=19u $ about 62 kohm at typical; rhigh has a tenth of the 100 um rppd's parasitic, which made the small bits weak")
     lines.append(f"XRn{bit} side_n{bit} hold{bit} vss rhigh w=0.5u l=19u")
     lines.append("")
 lines.append(".ends bank")

@@ -20,7 +20,7 @@ drawn core.
 
 | block | file | contents |
 |---|---|---|
-| pair | circuits/pair.spice | common-drain sg13_lv pair, C1 and C2 as cap_cmim, one tail under each source |
+| pair | circuits/pair.spice | common-drain sg13_lv pair in isolated wells tied to the sources, C1 and C2 as cap_cmim, one tail under each source |
 | bank | circuits/bank.spice | binary-weighted cap_cmim units, one switch per bit, switch nodes biased at vdd/2 when off (written by scripts/write_bank.py) |
 | varactor | circuits/varactor.spice | AC-coupled inversion-mode varactor pair, rppd feed from vtune, replica gate bias from ivar |
 | core | circuits/core.spice | pair, bank and varactor, the cell to be drawn |
