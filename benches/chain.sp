@@ -102,6 +102,9 @@ save v(xdut.tank_p) v(xdut.tank_n) v(outp) v(outn) v(divclk) v(xdut.xcore.xpair.
 save @n.xmbuffer.nsg13_lv_nmos[vdss] @n.xmdivider.nsg13_lv_nmos[vdss] v(xdut.xbuffer.tail)
 save v(xdut.xdivider.x1.xmaster.tail) v(xdut.xdivider.x1.xslave.tail) v(xdut.xdivider.x2.xmaster.tail)
 save v(xdut.xdivider.x2.xslave.tail) v(xdut.xdivider.x3.xmaster.tail) v(xdut.xdivider.x3.xslave.tail)
+save v(vdd) v(code0) v(code5) v(xdut.fol_p) v(xdut.fol_n) v(xdut.xcore.xvaractor.gate_p) v(xdut.xcore.xvaractor.gate_n)
+save v(xdut.xcore.xvaractor.channel) v(xdut.xcore.xbank.side_p0) v(xdut.xcore.xbank.side_n0)
+save v(xdut.xcore.xbank.side_p5) v(xdut.xcore.xbank.side_n5)
 tran 20p 250n
 let tank = v(xdut.tank_p)-v(xdut.tank_n)
 let out = v(outp)-v(outn)
@@ -120,5 +123,19 @@ let latch2s = v(xdut.xdivider.x2.xslave.tail) - divider_vdsat
 let latch3m = v(xdut.xdivider.x3.xmaster.tail) - divider_vdsat
 let latch3s = v(xdut.xdivider.x3.xslave.tail) - divider_vdsat
 wrdata cml.txt buffer_margin latch1m latch1s latch2m latch2s latch3m latch3s
+* gate-oxide voltages of the thin-oxide devices on the tank
+let pair_gs_p = v(xdut.tank_p) - v(xdut.xcore.xpair.source_p)
+let pair_gs_n = v(xdut.tank_n) - v(xdut.xcore.xpair.source_n)
+let pair_gd_p = v(xdut.tank_p) - v(vdd)
+let pair_gd_n = v(xdut.tank_n) - v(vdd)
+let follower_gs_p = v(xdut.tank_p) - v(xdut.fol_p)
+let follower_gs_n = v(xdut.tank_n) - v(xdut.fol_n)
+let varactor_p = v(xdut.xcore.xvaractor.gate_p) - v(xdut.xcore.xvaractor.channel)
+let varactor_n = v(xdut.xcore.xvaractor.gate_n) - v(xdut.xcore.xvaractor.channel)
+let switch0_p = v(xdut.xcore.xbank.side_p0) - v(code0)
+let switch0_n = v(xdut.xcore.xbank.side_n0) - v(code0)
+let switch5_p = v(xdut.xcore.xbank.side_p5) - v(code5)
+let switch5_n = v(xdut.xcore.xbank.side_n5) - v(code5)
+wrdata oxide.txt pair_gs_p pair_gs_n pair_gd_p pair_gd_n follower_gs_p follower_gs_n varactor_p varactor_n switch0_p switch0_n switch5_p switch5_n
 .endc
 .end

@@ -61,6 +61,15 @@ def main(folder):
     print(f"cml_margin_mv = {least * 1e3:.1f}")
     print(f"cml_margin_tail = {index}")
 
+    # largest voltage across a thin gate oxide on the tank over the settled cycles
+    names = ["pair_gs_p", "pair_gs_n", "pair_gd_p", "pair_gd_n", "follower_gs_p", "follower_gs_n",
+             "varactor_p", "varactor_n", "switch0_p", "switch0_n", "switch5_p", "switch5_n"]
+    oxide = measure.read_wrdata(folder / "oxide.txt", names)
+    window = (oxide["time"] >= SETTLED[0]) & (oxide["time"] <= SETTLED[1])
+    largest, index = measure.greatest([np.abs(oxide[name][window]).max() for name in names])
+    print(f"oxide_v = {largest:.3f}")
+    print(f"oxide_device = {index}")
+
 
 if __name__ == "__main__":
     main(pathlib.Path(os.environ["SIGNOFF_DIR"]))

@@ -8,10 +8,29 @@ from skirttrim import measure, spicerun  # noqa: E402
 CODES = range(64)
 ENDS = [0.2, 1.0]
 
+# the varactor's gate oxide, gate against channel; the tuning ends set the channel's DC level
+VARACTOR = "xdut.xcore.xvaractor"
+SAVES = [f"v({VARACTOR}.gate_p)", f"v({VARACTOR}.gate_n)", f"v({VARACTOR}.channel)"]
+PROBES = {"varactor_p": f"v({VARACTOR}.gate_p)-v({VARACTOR}.channel)",
+          "varactor_n": f"v({VARACTOR}.gate_n)-v({VARACTOR}.channel)"}
+
+
+def varactor_oxide(folder):
+    """Largest gate-oxide voltage of the varactor pair over the settled window of every plateau."""
+    largest = []
+    for code in CODES:
+        wave = measure.read_wrdata(folder / f"code{code}.txt", list(PROBES))
+        for _, stop in spicerun.plateau_times(ENDS):
+            window = (wave["time"] >= stop - spicerun.WINDOW) & (wave["time"] <= stop)
+            largest.append(max(abs(wave[name][window]).max() for name in PROBES))
+    value, index = measure.greatest(largest)
+    return value, CODES[index // len(ENDS)], ENDS[index % len(ENDS)]
+
 
 def main():
     header, netlist, folder = spicerun.signoff_environment()
-    table = spicerun.frequencies(folder, header, netlist, CODES, ENDS)
+    spicerun.run(folder, spicerun.deck(header, netlist, CODES, ENDS, saves=SAVES, probes=PROBES))
+    table = spicerun.settled_frequencies(folder, CODES, ENDS)
     ranges = [(min(table[code]), max(table[code])) for code in CODES]
     for code, (low, high) in zip(CODES, ranges):
         print(f"code {code}: {low / 1e6:.2f} to {high / 1e6:.2f} MHz")
@@ -25,6 +44,10 @@ def main():
     print(f"f_high_code = {high_code}")
     print(f"overlap_mhz = {overlap / 1e6:.2f}")
     print(f"overlap_code = {overlap_code}")
+    oxide, oxide_code, oxide_vtune = varactor_oxide(folder)
+    print(f"varactor_oxide_v = {oxide:.3f}")
+    print(f"varactor_oxide_code = {oxide_code}")
+    print(f"varactor_oxide_vtune = {oxide_vtune:g}")
 
 
 if __name__ == "__main__":

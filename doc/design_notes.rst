@@ -41,18 +41,32 @@ tone was still growing 200 ns after enable. The loaded Q there is 8.7 against 10
 most of the difference being the bank switches, and the negative conductance saturates once gm nears
 omega(C1+C2). The pair was widened to 224 um at 1.3 mA a side and the switches to 2.5 um a unit, which
 raised the loop gain to 1.24 and brought t90 to 77 ns. Wider devices and wider switches both pull code 0
-down at the slow corner, so this is a compromise with the coverage rows. The planned loop gain of 1.5 is
-not reached, and the project's loop_gain row stays open.
+down at the slow corner, so this is a compromise with the coverage rows. The plan's loop gain of 1.5 was
+still not reached.
 
-A third way was worked out on paper and not simulated. With source loading, the negative conductance of a
-common-drain pair peaks where gm equals omega(C1+C2), and the peak is set by the series value of C1 and C2
-alone, so changing their ratio, the width or the current cannot lift it past that peak. Scaling the design
-review's estimate (a peak of 0.94 at 0.55 pF in series) to the 0.77 pF used here gives a peak near 1.3,
-and a peak of 1.5 needs about 0.88 pF in series. That adds about 55 fF across the tank, about 9% of the
-0.62 pF that 6 nH needs at 2.62 GHz, and would move the top of the band down by about 110 MHz, where the
-slow corners have 36 MHz above the 2600 MHz row (2635.7 MHz at slow_hot in the CI run of commit
-776335d). The loop gain can only be raised together with a smaller
-fixed capacitance elsewhere (bank switch parasitics, wiring) or a different coil.
+Working the review's expression on paper pointed at the bodies: with the bodies on vss, body
+transconductance loads each source and caps the negative conductance near 1.3 at the 0.77 pF of C1 and C2
+in series, and growing C1 and C2 enough for 1.5 would have moved the top of the band down by about
+110 MHz, where slow_hot had 36 MHz above the 2600 MHz row (2635.7 MHz in the CI run of commit 776335d).
+The kit has an isolated p-well (isolbox), so each gain device now sits in its own well tied to its
+source. The well's junction puts about 0.155 pF from each source to vdd, which C2 gives back (0.69 pF
+instead of 0.77 pF), so the band barely moves: slow_hot read 2621.8 MHz at code 0 and 2093.6 MHz at code
+63 in the chain bench, against 2619.9 and 2092.2 MHz before. The loop gain at slow_hot, code 63 rose to
+1.46 and t90 fell to 44 ns. Without the body load, gm (about 20 mS) is near half of omega(C1+C2), so more
+current still helps: the tails went from 52 to 56 fingers (1.3 to 1.4 mA a side), which gave 1.51 at
+slow_hot, code 63 and 8.76 mW at typical, code 0 (chain, schematic, ``signoff sim`` runs). The larger
+swing was checked against the oxide limit in the same change (see below).
+
+Oxide at the larger swing
+-------------------------
+The plan holds every thin-oxide device to 1.5 V across its gate, under the kit's 1.65 V, and an early
+estimate had put about 1.65 V across the varactor at fast_cold, code 0 and vtune 0.2 V, with no bench to
+measure it. The chain bench now prints the largest gate-oxide voltage of the pair, the followers, the
+varactor and the bank's bit 0 and bit 5 switches over a settled cycle at vtune 0.6 V, and the tuning bench
+the varactor's at both ends of the tuning range over every code; both are rows of the project's own
+configuration. With the 1.4 mA tails, fast_cold gave 1.349 V (bit 5's switch, code 0) in the chain bench
+and 1.321 V for the varactor at code 0, vtune 0.2 V in the tuning bench (schematic, ``signoff sim``
+runs). The estimate had taken the whole tank swing onto the varactor; its coupling capacitor takes part.
 
 Gear integration reads low
 --------------------------

@@ -52,8 +52,12 @@ def vtune_pwl(plateaus):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, codes, plateaus, temperature=None, probes=()):
-    """A deck that starts the enabled macro with a kick once per code and steps vtune through plateaus."""
+def deck(header, netlist, codes, plateaus, temperature=None, saves=(), probes=None):
+    """A deck that starts the enabled macro with a kick once per code and steps vtune through plateaus.
+
+    saves are node vectors kept beside the tank; probes maps a column name to an expression of them.
+    """
+    probes = probes or {}
     stop = plateau_times(plateaus)[-1][1]
     lines = [
         "* tuning plateaus",
@@ -91,9 +95,10 @@ def deck(header, netlist, codes, plateaus, temperature=None, probes=()):
         lines += [
             f"alterparam code={code}",
             "reset",
-            "save v(xdut.tank_p) v(xdut.tank_n) " + " ".join(probes),
+            "save v(xdut.tank_p) v(xdut.tank_n) " + " ".join(saves),
             f"tran 7p {stop:.4g} 0 7p",
             "let tank = v(xdut.tank_p)-v(xdut.tank_n)",
+            *[f"let {name} = {expression}" for name, expression in probes.items()],
             f"wrdata code{code}.txt tank " + " ".join(probes),
             "destroy all",
         ]
