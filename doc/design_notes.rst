@@ -55,7 +55,10 @@ instead of 0.77 pF), so the band barely moves: slow_hot read 2621.8 MHz at code 
 1.46 and t90 fell to 44 ns. Without the body load, gm (about 20 mS) is near half of omega(C1+C2), so more
 current still helps: the tails went from 52 to 56 fingers (1.3 to 1.4 mA a side), which gave 1.51 at
 slow_hot, code 63 and 8.76 mW at typical, code 0 (chain, schematic, ``signoff sim`` runs). The larger
-swing was checked against the oxide limit in the same change (see below).
+swing was checked against the oxide limit in the same change (see below). The drift margin at slow_cold
+fell with this change, from 6.81 MHz (CI run of commit 776335d) to 3.94 MHz (CI run of commit 24e0e73),
+against the 3 MHz row: the tracking above 0.6 V at 85 C fell from 12.4 to 9.4 MHz. Its cause has not been
+traced yet.
 
 Oxide at the larger swing
 -------------------------

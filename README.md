@@ -34,29 +34,31 @@ drawn core.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from the `signoff run` of CI on a clean
-clone of commit 776335d, at the corner named; a blank cell is a corner the row does not judge. The drift bench sets its own temperatures, so it has
-no slow_hot column. Rows not listed here (the phase-noise model and the trim logic are not built), and the
-row that misses, are in `signoff/pending`.
+clone of commit 24e0e73, at the corner named; a blank cell is a corner the row does not judge. The drift
+bench sets its own temperatures, so it has no slow_hot column. Rows not listed here (the phase-noise model
+and the trim logic are not built) are in `signoff/pending`.
 
-The same run printed the design review's figures: the least CML tail margin over a settled cycle was 96.2 mV
-at slow_cold (57.4 mV at slow_hot, the least at any corner); the loop gain was 1.43 to 2.94 at the other
-corners and codes; the carries step with the least overlap was step 47 in 6 of the 8 samples and step 31 in
-the other 2; the drift bench's tracking was 12.1 to 13.3 MHz above and 15.5 to 18.8 MHz below 0.6 V.
+The same run printed the design review's figures: the least CML tail margin over a settled cycle was 94.7 mV
+at slow_cold (55.5 mV at slow_hot, the least at any corner); the loop gain was 1.74 to 3.65 at the other
+corners and codes; the carries step with the least overlap was step 47 in 5 of the 8 samples and step 31 in
+the other 3; the drift bench's tracking was 9.4 to 14.7 MHz above and 14.2 to 19.3 MHz below 0.6 V.
 
 | row | figure | typical | slow_cold | slow_hot | fast_cold | limit |
 |---|---|---|---|---|---|---|
-| startup | chain.t90_ns, worse of codes 0 and 63 | 44.3 | 48.2 | 76.6 | 30.7 | at most 100 ns |
-| tail_margin | chain.tail_margin_mv, worse code | | 158.2 | | | at least 50 mV, slow_cold |
-| power | chain.supply_mw, worse code | 8.39 | | | | at most 9 mW, typical |
-| function_typical | chain.swing_mvpp, worse code | 755.5 | | | | at least 400 mV, typical |
+| startup | chain.t90_ns, worse of codes 0 and 63 | 31.0 | 34.7 | 42.2 | 24.1 | at most 100 ns |
+| tail_margin | chain.tail_margin_mv, worse code | | 184.7 | | | at least 50 mV, slow_cold |
+| power | chain.supply_mw, worse code | 8.76 | | | | at most 9 mW, typical |
+| function_typical | chain.swing_mvpp, worse code | 755.6 | | | | at least 400 mV, typical |
 | function | chain.divide_ratio, codes 0 and 63 | 8 | 8 | 8 | 8 | 7.99 to 8.01 |
-| coverage_low | tuning.f_low_mhz | 2165.5 | 2080.9 | 2081.5 | 2260.4 | at most 2300 MHz |
-| coverage_high | tuning.f_high_mhz | 2722.7 | 2636.0 | 2635.7 | 2818.6 | at least 2600 MHz |
-| overlap | tuning.overlap_mhz | 15.8 | 14.4 | 13.6 | 18.3 | at least 3 MHz |
-| overlap_mismatch | carries.overlap_mhz, least of 8 samples | 15.5 | | | | at least 3 MHz |
-| k0 | k0.k0_max_mhz_per_v | 51.3 | 50.3 | 50.0 | 53.5 | at most 75 MHz/V |
-| drift | drift.margin_mhz (worst trim residual) | 7.21 | 6.81 | | 6.36 | at least 3 MHz |
-| loop_gain (project row) | chain.loop_gain, code 63 | | | 1.24 (missed) | | at least 1.5, slow_hot |
+| coverage_low | tuning.f_low_mhz | 2166.4 | 2086.4 | 2083.4 | 2259.3 | at most 2300 MHz |
+| coverage_high | tuning.f_high_mhz | 2715.8 | 2638.0 | 2632.8 | 2808.6 | at least 2600 MHz |
+| overlap | tuning.overlap_mhz | 14.9 | 13.8 | 13.0 | 17.4 | at least 3 MHz |
+| overlap_mismatch | carries.overlap_mhz, least of 8 samples | 14.6 | | | | at least 3 MHz |
+| k0 | k0.k0_max_mhz_per_v | 50.2 | 46.2 | 46.8 | 54.5 | at most 75 MHz/V |
+| drift | drift.margin_mhz (worst trim residual) | 5.61 | 3.94 | | 6.28 | at least 3 MHz |
+| loop_gain (project row) | chain.loop_gain, code 63 | | | 1.51 | | at least 1.5, slow_hot |
+| oxide (project row) | chain.oxide_v, worse code, vtune 0.6 V | 1.292 | 1.276 | 1.227 | 1.349 | at most 1.5 V |
+| varactor_oxide (project row) | tuning.varactor_oxide_v | 1.375 | 1.381 | 1.343 | 1.321 | at most 1.5 V |
 
 ## Running it
 
@@ -73,8 +75,8 @@ and run the tests of the measurement code:
     make test
 
 CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` whole on each configuration in
-`signoff/`, and prints `signoff/pending`. On this 8-core machine a clean clone's `.ci/run` at commit 776335d
-took 1850 s (31 minutes), just over the 30 minutes aimed at: 1690 s for the benches and 157 s for the planted
+`signoff/`, and prints `signoff/pending`. On this 8-core machine a clean clone's `.ci/run` at commit 24e0e73
+took 1922 s (32 minutes), over the 30 minutes aimed at: 1769 s for the benches and 150 s for the planted
 fault.
 
 Other targets: `make signoff` (the whole sign-off), `make corners BENCH=tuning` (one bench at every corner)
