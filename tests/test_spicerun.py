@@ -35,3 +35,14 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spicerun.SimulationError):
         spicerun.signoff_environment()
+
+
+def test_probes_are_defined_saved_and_written_per_code():
+    text = spicerun.deck("h.spice", "n.spice", [3, 7], [0.2], saves=["v(a)", "v(b)"], probes={"gap": "v(a)-v(b)"})
+    lines = text.splitlines()
+    assert lines.count("let gap = v(a)-v(b)") == 2
+    assert "save v(xdut.tank_p) v(xdut.tank_n) v(a) v(b)" in lines
+    assert "wrdata code7.txt tank gap" in lines
+    # each probe is defined after its run and before it is written
+    run = lines.index("tran 7p 4e-08 0 7p")
+    assert run < lines.index("let gap = v(a)-v(b)") < lines.index("wrdata code3.txt tank gap")
