@@ -6,7 +6,7 @@
 XMp vdd tank_p source_p source_p sg13_lv_nmos w=224u l=0.13u ng=28
 XMn vdd tank_n source_n source_n sg13_lv_nmos w=224u l=0.13u ng=28
 
-* isolated p-wells for the two bodies: 12 x 20 um holds 28 fingers of 8 um; its well to n-well
+* isolated p-wells for the two bodies: 12 x 20 um, estimated for 28 fingers of 8 um until the core is drawn; the well to n-well
 * junction puts about 0.155 pF from each source to vdd at 0.45 V (ss, 2.1 GHz)
 XIp source_p vdd vss isolbox w=12u l=20u
 XIn source_n vdd vss isolbox w=12u l=20u
