@@ -1,0 +1,454 @@
+"""Model bench: the tank's parts and noise from block runs, then the phase-noise estimate and its check."""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from skirttrim import measure, model, noise, spicerun  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CODES = range(64)
+REFERENCE_VTUNE = 0.6
+TARGETS = [2.40e9, 2.44e9, 2.48e9]
+OFFSETS = {"100k": 100e3, "1mhz": 1e6}
+
+# tones the pair is fitted on, and the points the model is checked at, never the same
+CALIBRATION_CODES = [8, 24, 40, 56]
+CHECK_CODES = [0, 31, 63]
+CHECK_ENDS = [0.2, 1.0]
+
+# C-V of the varactor pair against its gate-to-channel voltage, gates forced with the tuning at 0.6 V
+CV_GATE = [round(-0.6 + 0.04 * step, 4) for step in range(61)]
+AC_BAND = (2.0e9, 2.9e9, 19)
+
+VARACTOR = "xdut.xcore.xvaractor"
+VARACTOR_PREFIX = "xvaractor."
+SAVES = [f"v({VARACTOR}.gate_p)", f"v({VARACTOR}.channel)"]
+PROBES = {"varactor": f"v({VARACTOR}.gate_p)-v({VARACTOR}.channel)"}
+
+# reference capacitors that size the fixed-capacitor tank's cap_cmim at the corner
+REFERENCE_SIDES = (10e-6, 20e-6)
+
+
+def bench_sources(enable, vtune="0.6"):
+    return [
+        "Vdd vdd 0 {vdd}",
+        "Vbench bench 0 {vdd}",
+        "Iref bench iref 50u",
+        "Rref iref 0 1meg",
+        "Cref iref 0 0.5p",
+        f"Ven en_drive 0 {enable}",
+        "Ren en_drive en 1k",
+        *[line for bit in range(6) for line in (f"Vcode{bit} code{bit}_drive 0 0", f"Rcode{bit} code{bit}_drive code{bit} 1k")],
+        f"Vtune vtune_drive 0 {vtune} ac 1",
+        "Rtune vtune_drive vtune 1k",
+        "Xdut vdd 0 en code0 code1 code2 code3 code4 code5 vtune iref outp outn divclk skirttrim",
+        "Coutp outp 0 100f",
+        "Coutn outn 0 100f",
+        "Cdiv divclk 0 20f",
+    ]
+
+
+def set_code(code):
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    return [f"alter Vcode{bit} dc = {supply * ((code >> bit) & 1):g}" for bit in range(6)]
+
+
+def head(title, header, netlist, options=None):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT / 'circuits/skirttrim.spice'}"]
+    if options:
+        lines.append(f".options {options}")
+    return lines
+
+
+def control(body):
+    return [".control", "set wr_singlescale", "set wr_vecnames", *body, "quit", ".endc", ".end"]
+
+
+def tank_ac(name):
+    """AC of the tank's differential impedance, written as its real and imaginary parts."""
+    start, stop, points = AC_BAND
+    return ["op", f"ac lin {points} {start:g} {stop:g}", "let z = v(xdut.tank_p)-v(xdut.tank_n)",
+            "let zr = real(z)", "let zi = imag(z)", f"wrdata {name} zr zi", "destroy all"]
+
+
+def read_admittance(path):
+    wave = measure.read_wrdata(path, ["zr", "zi"], scale="frequency")
+    if wave["frequency"].size != AC_BAND[2]:
+        raise measure.MeasureError(f"{path}: {wave['frequency'].size} points, need {AC_BAND[2]}")
+    return wave["frequency"], 1 / (wave["zr"] + 1j * wave["zi"])
+
+
+# Block runs
+
+def parts_deck(header, netlist):
+    """Disabled macro: the coil alone, every code, and the varactor's C-V with its gates forced."""
+    lines = head("model: tank parts", header, netlist) + bench_sources("0") + [
+        "Itest xdut.tank_n xdut.tank_p dc 0 ac 1",
+        "* the coil alone, centre tap on the supply",
+        "Xcoilalone coil_p coil_n vdd coil",
+        "Icoil coil_n coil_p dc 0 ac 1",
+        "* references for the fixed-capacitor tank's cap_cmim",
+        *[f"XCside{i} side{i} 0 cap_cmim w={side * 1e6:g}u l={side * 1e6:g}u\nVside{i} side{i} 0 dc 0 ac 1"
+          for i, side in enumerate(REFERENCE_SIDES)],
+        "* gate bias forced for the C-V, through the gate resistors as in use, off until the sweep",
+        "Vgate gate_force 0 0",
+        "Sgate xdut.ivar gate_force gate_on 0 gate_switch",
+        "Vgate_on gate_on 0 0",
+        ".model gate_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15",
+    ]
+    start, stop, points = AC_BAND
+    body = ["op", f"ac lin {points} {start:g} {stop:g}",
+            "let zc = v(coil_p)-v(coil_n)", "let zr = real(zc)", "let zi = imag(zc)", "wrdata coil.txt zr zi",
+            *[f"let c{i} = imag(i(Vside{i}))/(2*pi*frequency)" for i in range(len(REFERENCE_SIDES))],
+            "let cref0 = real(-c0)", "let cref1 = real(-c1)", "wrdata references.txt cref0 cref1", "destroy all"]
+    for code in CODES:
+        body += set_code(code) + tank_ac(f"code{code}.txt")
+    body += set_code(0) + ["alter Vgate_on dc = 1"]
+    for index, gate in enumerate(CV_GATE):
+        body += [f"alter Vgate dc = {gate + REFERENCE_VTUNE:g}"] + tank_ac(f"cv{index}.txt")
+    body += ["alter Vgate_on dc = 0", "op", f"let gate_bias = v({VARACTOR}.gate_p)", "echo gate_bias_v $&gate_bias"]
+    return "\n".join(lines + control(body)) + "\n"
+
+
+def coil_parts(path):
+    """Inductance and self-capacitance of the coil alone, from B(omega) = omega C - 1/(omega L)."""
+    frequency, admittance = read_admittance(path)
+    omega = 2 * np.pi * frequency
+    capacitance, inverse = np.polyfit(omega ** 2, omega * admittance.imag, 1)
+    if not (inverse < 0 and capacitance >= 0):
+        raise measure.MeasureError(f"{path}: the coil reads as no inductance ({inverse:g}, {capacitance:g})")
+    return -1 / inverse, capacitance
+
+
+def capacitance_at(path, coil_path, point=2.44e9):
+    """Tank capacitance without the coil, at one frequency of the band."""
+    frequency, admittance = read_admittance(path)
+    _, coil = read_admittance(coil_path)
+    rest = (admittance - coil).imag / (2 * np.pi * frequency)
+    return float(np.interp(point, frequency, rest))
+
+
+def gate_bias(log):
+    for line in pathlib.Path(log).read_text().splitlines():
+        if line.startswith("gate_bias_v "):
+            return float(line.split()[1])
+    raise measure.MeasureError(f"{log}: no gate bias printed")
+
+
+# Settled tones
+
+def tones(folder, header, netlist, codes, plateaus):
+    """Frequency, tank amplitude and varactor swing at each (code, plateau), from settled windows."""
+    points, where = spicerun.settle(folder, header, netlist, codes, plateaus,
+                                    lambda points: [key for key, value in points.items() if spicerun.unsettled(value)],
+                                    saves=SAVES, probes=PROBES)
+    table = spicerun.settled_frequencies(folder, codes, plateaus, points=points)
+    found = {}
+    for (code, index), (record, start, stop) in where.items():
+        wave = measure.read_wrdata(record, ["tank", "varactor"])
+        window = (wave["time"] >= start) & (wave["time"] <= stop)
+        amplitude = np.ptp(wave["tank"][window]) / 2
+        swing = np.ptp(wave["varactor"][window]) / 2
+        found[(code, plateaus[index])] = (table[code][index], amplitude, swing)
+    return found
+
+
+# Noise and loss at a point
+
+def noise_deck(header, netlist, code, vtune, frequency, fixed=None):
+    """Enabled macro: noise current into the tank at the tone, and the varactor gates' noise at the offsets."""
+    lines = head("model: noise", header, netlist) + bench_sources("{vdd}", f"{vtune:g}")
+    lines.append("Itest xdut.tank_n xdut.tank_p dc 0 ac 1")
+    if fixed:
+        lines.append(fixed)
+    else:
+        lines += ["* mean of the two gates, linear so .noise keeps it", f"Ehalf half 0 {VARACTOR}.gate_p 0 0.5",
+                  f"Emean gate_mean half {VARACTOR}.gate_n 0 0.5"]
+    body = set_code(code) + [
+        "op",
+        "let tank_dc = v(xdut.tank_p)",
+        "let source_dc = v(xdut.xcore.xpair.source_p)",
+        "let vbn_dc = v(xdut.vbn)",
+        "echo operating $&tank_dc $&source_dc $&vbn_dc",
+    ]
+    if not fixed:
+        body += [f"noise v(gate_mean,{VARACTOR}.channel) Vtune dec 10 10k 10meg", "setplot previous",
+                 "wrdata gates_noise.txt onoise_spectrum", "destroy all"]
+    body += [f"noise v(xdut.tank_p,xdut.tank_n) Itest lin 3 {frequency - 1e6:.9g} {frequency + 1e6:.9g}",
+             "setplot previous", "wrdata tank_noise.txt inoise_spectrum"]
+    return "\n".join(lines + control(body)) + "\n"
+
+
+def loss_deck(header, netlist, code, vtune, fixed=None):
+    """Disabled macro at the point, for the tank's loss and loaded Q."""
+    lines = head("model: tank loss", header, netlist) + bench_sources("0", f"{vtune:g}") + [
+        "Itest xdut.tank_n xdut.tank_p dc 0 ac 1"]
+    if fixed:
+        lines.append(fixed)
+    return "\n".join(lines + control(set_code(code) + tank_ac("loss.txt"))) + "\n"
+
+
+def loss_at(path, frequency):
+    """Loss conductance and loaded Q, QL = f/(2G) dB/df, of the disabled tank at the tone."""
+    frequencies, admittance = read_admittance(path)
+    conductance = float(np.interp(frequency, frequencies, admittance.real))
+    slope = float(np.interp(frequency, frequencies, np.gradient(admittance.imag, frequencies)))
+    if conductance <= 0 or slope <= 0:
+        raise measure.MeasureError(f"{path}: loss {conductance:g} S and slope {slope:g} S/Hz must be positive")
+    return conductance, frequency / (2 * conductance) * slope
+
+
+def operating_point(log):
+    for line in pathlib.Path(log).read_text().splitlines():
+        if line.startswith("operating "):
+            return [float(value) for value in line.split()[1:4]]
+    raise measure.MeasureError(f"{log}: no operating point printed")
+
+
+def device(netlist, drain, gate, source):
+    """Instance parameters of the one sg13_lv_nmos with the given drain, gate and source nets."""
+    found = []
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0].lower() == "x" and "sg13_lv_nmos" in fields:
+            nodes = [node.rsplit(".", 1)[-1] for node in fields[1:5]]
+            if nodes[:3] == [drain, gate, source]:
+                found.append(" ".join(field for field in fields if "=" in field))
+    if len(found) != 1:
+        raise spicerun.SimulationError(f"{len(found)} devices from {drain} to {source} with gate {gate}, need one")
+    return found[0]
+
+
+def flicker_deck(header, netlist, operating):
+    """The gain device and a tail device alone at the core's operating point, drain-current noise."""
+    tank, source, vbn = operating
+    gain, tail = device(netlist, "vdd", "tank_p", "source_p"), device(netlist, "source_p", "vbn", "vss")
+    lines = [
+        "* model: flicker corner of the active devices",
+        f".include {header}",
+        "Vdd vdd 0 {vdd}",
+        f"Vgain_gate gain_gate 0 {tank:.6g} ac 1",
+        f"Vgain_source gain_source 0 {source:.6g}",
+        "Vgain_sense vdd gain_drain 0",
+        f"XMgain gain_drain gain_gate gain_source gain_source sg13_lv_nmos {gain}",
+        "Hgain gain_out 0 Vgain_sense 1",
+        f"Vtail_gate tail_gate 0 {vbn:.6g} ac 1",
+        f"Vtail_drain tail_bias 0 {source:.6g}",
+        "Vtail_sense tail_bias tail_drain 0",
+        f"XMtail tail_drain tail_gate 0 0 sg13_lv_nmos {tail}",
+        "Htail tail_out 0 Vtail_sense 1",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "noise v(gain_out) Vgain_gate dec 10 1k 10g", "setplot previous", "wrdata gain_noise.txt onoise_spectrum",
+        "noise v(tail_out) Vtail_gate dec 10 1k 10g", "setplot previous", "wrdata tail_noise.txt onoise_spectrum",
+        "quit", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Fixed-capacitor tank
+
+def without_varactor(netlist, path):
+    """The netlist with every element on the varactor's nets taken out: the pair, its coupling, feed and bias."""
+    kept, dropped = [], 0
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0].lower() in "xcrm" and any(VARACTOR_PREFIX in field for field in fields[1:]):
+            dropped += 1
+            continue
+        kept.append(line)
+    if dropped < 7:
+        raise spicerun.SimulationError(f"{dropped} elements on the varactor's nets in {netlist}, need at least 7")
+    pathlib.Path(path).write_text("\n".join(kept) + "\n")
+    return pathlib.Path(path)
+
+
+def cmim_side(capacitance, references):
+    """Side of a square cap_cmim of the given capacitance, from two square references at this corner."""
+    (side0, c0), (side1, c1) = references
+    # C = area * s^2 + perimeter * 4 s through both references
+    area, perimeter = np.linalg.solve([[side0 ** 2, 4 * side0], [side1 ** 2, 4 * side1]], [c0, c1])
+    roots = np.roots([area, 4 * perimeter, -capacitance])
+    side = max(root.real for root in roots if abs(root.imag) < 1e-18)
+    if not side > 0:
+        raise measure.MeasureError(f"no cap_cmim side gives {capacitance * 1e15:.2f} fF")
+    return side
+
+
+def main():
+    header, netlist, folder = spicerun.signoff_environment()
+    try:
+        celsius = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise spicerun.SimulationError("SIGNOFF_TEMP is not set; run this bench through signoff") from None
+    print("every phase-noise figure is an estimate built from .noise, tank Q, amplitude and Leeson's equation")
+
+    # tank parts
+    parts = folder / "parts"
+    spicerun.run(parts, parts_deck(header, netlist), name="parts")
+    coil_inductance, coil_capacitance = coil_parts(parts / "coil.txt")
+    code_capacitance = {code: capacitance_at(parts / f"code{code}.txt", parts / "coil.txt") + coil_capacitance
+                        for code in CODES}
+    cv = np.array([capacitance_at(parts / f"cv{index}.txt", parts / "coil.txt") for index in range(len(CV_GATE))])
+    bias = gate_bias(parts / "parts.log")
+    references = measure.read_wrdata(parts / "references.txt", ["cref0", "cref1"], scale="frequency")
+    cmim = list(zip(REFERENCE_SIDES, (float(np.mean(references["cref0"])), float(np.mean(references["cref1"])))))
+    print(f"coil_nh = {coil_inductance * 1e9:.4f}")
+    print(f"coil_self_ff = {coil_capacitance * 1e15:.2f}")
+    print(f"tank_code0_ff = {code_capacitance[0] * 1e15:.2f}")
+    print(f"tank_code63_ff = {code_capacitance[63] * 1e15:.2f}")
+    print(f"varactor_range_ff = {np.ptp(cv) * 1e15:.2f}")
+    print(f"gate_bias_v = {bias:.4f}")
+    model.write_table(folder / "parts.txt", ["code", "capacitance_ff"],
+                      [(code, value * 1e15) for code, value in code_capacitance.items()],
+                      "tank capacitance at 0.6 V, disabled macro, coil taken out, coil self-capacitance added")
+
+    # the pair under swing, fitted on settled tones
+    calibration = tones(folder / "calibration", header, netlist, CALIBRATION_CODES, [REFERENCE_VTUNE])
+    swings = np.array([calibration[(code, REFERENCE_VTUNE)][2] for code in CALIBRATION_CODES])
+    tank = model.Tank(coil_inductance, code_capacitance, CV_GATE, cv, bias, REFERENCE_VTUNE,
+                      lambda code: float(np.interp(code, CALIBRATION_CODES, swings)))
+    tank.calibrate([(code, REFERENCE_VTUNE) for code in CALIBRATION_CODES],
+                   [calibration[(code, REFERENCE_VTUNE)][0] for code in CALIBRATION_CODES])
+    for code in CALIBRATION_CODES:
+        frequency, amplitude, swing = calibration[(code, REFERENCE_VTUNE)]
+        print(f"calibration code {code}: {frequency / 1e6:.2f} MHz, tank {amplitude:.3f} V, varactor {swing:.3f} V peak")
+    print(f"pair_inductance_nh = {tank.pair_inductance * 1e9:.2f}")
+    print(f"pair_capacitance_ff = {tank.pair_capacitance * 1e15:.2f}")
+    model.write_table(folder / "model_table.txt", ["code", "vtune_v", "f_hz"],
+                      [(code, vtune, tank.frequency(code, vtune)) for code in CODES for vtune in (0.2, REFERENCE_VTUNE, 1.0)],
+                      "model frequency at each code and tuning voltage")
+
+    # points judged, each with its own settled tone
+    judged = [(target, code, vtune) for target in TARGETS for code, vtune in tank.points_at(target, CODES)]
+    if not judged:
+        raise measure.MeasureError("no code reaches the judged frequencies")
+    checks = tones(folder / "check", header, netlist, CHECK_CODES, CHECK_ENDS)
+    errors, where = [], []
+    for (code, vtune), (frequency, _, _) in sorted(checks.items()):
+        errors.append(abs(tank.frequency(code, vtune) / frequency - 1) * 100)
+        where.append((code, vtune))
+        print(f"check code {code} at {vtune:g} V: transistors {frequency / 1e6:.2f} MHz, "
+              f"model {tank.frequency(code, vtune) / 1e6:.2f} MHz")
+
+    gain_density = tail_density = None
+    estimates, penalties, curves = [], [], []
+    for number, (target, code, vtune) in enumerate(judged):
+        point = folder / f"point{number}"
+        (frequency, amplitude, _), = tones(point / "tone", header, netlist, [code], [round(vtune, 4)]).values()
+        errors.append(abs(tank.frequency(code, vtune) / frequency - 1) * 100)
+        where.append((code, round(vtune, 4)))
+
+        spicerun.run(point / "loss", loss_deck(header, netlist, code, vtune), name="loss")
+        conductance, loaded_q = loss_at(point / "loss" / "loss.txt", frequency)
+        spicerun.run(point / "noise", noise_deck(header, netlist, code, vtune, frequency), name="noise")
+        into_tank = measure.read_wrdata(point / "noise" / "tank_noise.txt", ["inoise_spectrum"], scale="frequency")
+        factor = model.noise_factor(float(np.mean(into_tank["inoise_spectrum"])) ** 2, conductance, celsius)
+        gates = measure.read_wrdata(point / "noise" / "gates_noise.txt", ["onoise_spectrum"], scale="frequency")
+        if gain_density is None:
+            spicerun.run(folder / "flicker", flicker_deck(header, netlist, operating_point(point / "noise" / "noise.log")),
+                         name="flicker")
+            gain_density = measure.read_wrdata(folder / "flicker" / "gain_noise.txt", ["onoise_spectrum"], scale="frequency")
+            tail_density = measure.read_wrdata(folder / "flicker" / "tail_noise.txt", ["onoise_spectrum"], scale="frequency")
+            corner = max(model.flicker_corner(spectrum["frequency"], spectrum["onoise_spectrum"] ** 2)
+                         for spectrum in (gain_density, tail_density))
+            print(f"flicker_corner_khz = {corner / 1e3:.1f}")
+
+        k0 = tank.k0(code, vtune)
+        power = model.tank_power(amplitude, 1 / conductance)
+        estimate = {label: model.leeson(offset, frequency, power, loaded_q, factor, corner, density, k0, celsius)
+                    for (label, offset), density in zip(OFFSETS.items(), density_at_offsets(gates).values())}
+
+        # fixed-capacitor tank: the varactor, its feed and bias replaced by a cap_cmim of equal capacitance
+        bare = without_varactor(netlist, point / "fixed_netlist.spice")
+        spicerun.run(point / "bare", loss_deck(header, bare, code, vtune), name="loss")
+        removed = capacitance_at(point / "bare" / "loss.txt", parts / "coil.txt") + coil_capacitance
+        side = cmim_side(tank.capacitance(code, vtune) - removed, cmim)
+        fixed = f"XCfixed xdut.tank_p xdut.tank_n cap_cmim w={side * 1e6:.4f}u l={side * 1e6:.4f}u"
+        spicerun.run(point / "fixed_loss", loss_deck(header, bare, code, vtune, fixed), name="loss")
+        (fixed_frequency, fixed_amplitude, _), = tones_fixed(point / "fixed_tone", header, bare, code, vtune, fixed).values()
+        fixed_conductance, fixed_q = loss_at(point / "fixed_loss" / "loss.txt", fixed_frequency)
+        spicerun.run(point / "fixed_noise", noise_deck(header, bare, code, vtune, fixed_frequency, fixed), name="noise")
+        fixed_noise = measure.read_wrdata(point / "fixed_noise" / "tank_noise.txt", ["inoise_spectrum"], scale="frequency")
+        fixed_factor = model.noise_factor(float(np.mean(fixed_noise["inoise_spectrum"])) ** 2, fixed_conductance, celsius)
+        fixed_power = model.tank_power(fixed_amplitude, 1 / fixed_conductance)
+        # judged at the varactor tank's own tone, which the equal capacitor meets within a few MHz
+        fixed_estimate = model.dbc(model.thermal_term(OFFSETS["100k"], frequency, fixed_power, fixed_q,
+                                                      fixed_factor, corner, celsius))
+        penalty = estimate["100k"] - fixed_estimate
+
+        print(f"point {target / 1e6:.0f} MHz: code {code}, vtune {vtune:.3f} V, {frequency / 1e6:.2f} MHz, "
+              f"A {amplitude:.3f} V, Rp {1 / conductance:.0f} ohm, QL {loaded_q:.2f}, F {factor:.2f}, "
+              f"K0 {k0 / 1e6:.1f} MHz/V, estimate {estimate['1mhz']:.2f} dBc/Hz at 1 MHz, "
+              f"{estimate['100k']:.2f} at 100 kHz; fixed capacitor {side * 1e6:.2f} um, {fixed_frequency / 1e6:.2f} MHz, "
+              f"A {fixed_amplitude:.3f} V, QL {fixed_q:.2f}, F {fixed_factor:.2f}, {fixed_estimate:.2f} dBc/Hz, "
+              f"penalty {penalty:.3f} dB")
+        estimates.append(estimate["1mhz"])
+        penalties.append(penalty)
+        curves.append((frequency, power, loaded_q, factor, gates, k0, fixed_power, fixed_q, fixed_factor,
+                       amplitude, conductance, density_at_offsets(gates)))
+
+    worst_estimate, index = model.worst(estimates)
+    worst_penalty, penalty_index = model.worst(penalties)
+    worst_error, error_index = model.worst(errors)
+    print(f"pn_1mhz_dbc = {worst_estimate:.2f}")
+    print(f"pn_code = {judged[index][1]}")
+    print(f"pn_vtune = {judged[index][2]:.3f}")
+    print(f"penalty_100k_db = {worst_penalty:.3f}")
+    print(f"penalty_code = {judged[penalty_index][1]}")
+    print(f"freq_error_pct = {worst_error:.3f}")
+    print(f"freq_error_code = {where[error_index][0]}")
+
+    # the plan's noise budget at the worst point
+    frequency, power, loaded_q, factor, gates, k0, _, _, _, amplitude, conductance, densities = curves[index]
+    print(f"budget_rp_ohm = {1 / conductance:.0f}")
+    print(f"budget_loaded_q = {loaded_q:.2f}")
+    print(f"budget_amplitude_v = {amplitude:.3f}")
+    print(f"budget_tank_power_mw = {power * 1e3:.3f}")
+    print(f"budget_noise_factor = {factor:.2f}")
+    print(f"budget_flicker_corner_khz = {corner / 1e3:.0f}")
+    print(f"budget_k0_mhz_per_v = {k0 / 1e6:.1f}")
+    for label, density in densities.items():
+        print(f"budget_r_eq_{label}_kohm = {density / model.resistor_density(1e3, celsius):.2f}")
+    thermal = model.thermal_term(OFFSETS["1mhz"], frequency, power, loaded_q, factor, corner, celsius)
+    print(f"budget_thermal_1mhz_dbc = {model.dbc(thermal):.2f}")
+    print(f"budget_fm_1mhz_dbc = {model.dbc(model.fm_term(OFFSETS['1mhz'], densities['1mhz'], k0)):.2f}")
+    write_curve(folder / "pn_curve.csv", curves[index], corner, celsius)
+
+
+def density_at_offsets(gates):
+    """S_v in V^2/Hz of the varactor gates' common-mode noise at each judged offset."""
+    return {label: noise.density_at(gates["frequency"], gates["onoise_spectrum"], offset) ** 2
+            for label, offset in OFFSETS.items()}
+
+
+def tones_fixed(folder, header, netlist, code, vtune, fixed):
+    """Settled tone of the fixed-capacitor tank, its capacitor added beside the tank."""
+    text = spicerun.deck(header, netlist, [code], [round(vtune, 4)])
+    text = text.replace("Xdut vdd 0 en", f"{fixed}\nXdut vdd 0 en", 1)
+    spicerun.run(folder, text, name="tuning")
+    points = spicerun.halves(folder, [code], [round(vtune, 4)])
+    table = spicerun.settled_frequencies(folder, [code], [round(vtune, 4)], points=points)
+    (record, _, _, start, stop), = spicerun.windows([code], [round(vtune, 4)])
+    wave = measure.read_wrdata(folder / record, ["tank"])
+    window = (wave["time"] >= start) & (wave["time"] <= stop)
+    return {(code, vtune): (table[code][0], np.ptp(wave["tank"][window]) / 2, None)}
+
+
+def write_curve(path, curve, corner, celsius):
+    """The worst point's estimate against offset, its FM term and the fixed-capacitor tank's estimate."""
+    frequency, power, loaded_q, factor, gates, k0, fixed_power, fixed_q, fixed_factor, _, _, _ = curve
+    rows = []
+    for offset in np.logspace(np.log10(gates["frequency"][0]), np.log10(gates["frequency"][-1]), 31):
+        density = noise.density_at(gates["frequency"], gates["onoise_spectrum"], offset) ** 2
+        thermal = model.thermal_term(offset, frequency, power, loaded_q, factor, corner, celsius)
+        fm = model.fm_term(offset, density, k0)
+        fixed = model.thermal_term(offset, frequency, fixed_power, fixed_q, fixed_factor, corner, celsius)
+        rows.append(f"{offset:.6g},{model.dbc(thermal + fm):.3f},{model.dbc(fm):.3f},{model.dbc(fixed):.3f}")
+    pathlib.Path(path).write_text("offset_hz,total_dbc,fm_dbc,fixed_dbc\n" + "\n".join(rows) + "\n")
+
+
+if __name__ == "__main__":
+    main()
