@@ -5,7 +5,7 @@ CONFIG = signoff/skirttrim.toml
 .PHONY: setup run test bank signoff corners crossings layout extract lvs plot
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest cocotb
 	command -v patch >/dev/null || (apt-get update -qq && apt-get install -y -qq patch)
 
 # whole macro at typical, codes 0 and 63, on the drawn core

@@ -21,6 +21,19 @@ def count(frequency_hz, window_s=8e-6, ratio=8, phase=0.0):
 def search(frequency_of_code, target=2440, phase=0.0):
     """Chosen code and the (code, count) windows in the order they were taken.
 
+    phase is one number for every window, or a function of the window's index (0 for the first).
+    """
+    phase_of_window = phase if callable(phase) else (lambda index: phase)
+
+    def read(index, code):
+        return count(frequency_of_code(code), phase=phase_of_window(index))
+
+    return search_readings(read, target)
+
+
+def search_readings(read, target=2440):
+    """Chosen code and the (code, count) windows, where read(index, code) is the count of window index.
+
     The search sets each bit from the top down and keeps it while the count is at least the target,
     then counts the code above the result and keeps the nearer of the two, the lower on a tie.
     Code 0 is never counted, so a search that keeps no bit ends at code 0 whatever code 1 reads.
@@ -28,7 +41,7 @@ def search(frequency_of_code, target=2440, phase=0.0):
     windows = []
 
     def take_window(code):
-        reading = count(frequency_of_code(code), phase=phase)
+        reading = read(len(windows), code)
         windows.append((code, reading))
         return reading
 

@@ -1,7 +1,7 @@
 import pytest
 
 from skirttrim.measure import MeasureError
-from skirttrim.trim import count, search, tracking_margin_mhz, worst_residual_mhz
+from skirttrim.trim import count, search, search_readings, tracking_margin_mhz, worst_residual_mhz
 
 STEP_MHZ = 8.4
 
@@ -89,6 +89,33 @@ def test_search_residual_within_worst_case():
             for target in range(2300, 2600, 7):
                 code, _ = search(shifted, target, phase)
                 assert abs(shifted(code) / 1e6 - target) <= worst
+
+
+def test_search_phase_of_each_window():
+    def phase_band(code):
+        return 2721.4e6 - 8.4e6 * code
+
+    indices = []
+
+    def late_phase(index):
+        indices.append(index)
+        return 0.9 if index >= 5 else 0.0
+
+    assert search(phase_band)[0] == 33
+    code, windows = search(phase_band, phase=late_phase)
+    assert code == 34
+    assert indices == list(range(7))
+    assert windows[-2:] == [(33, 2445), (34, 2436)]
+
+
+def test_search_readings_dead_windows_read_zero():
+    def read(index, code):
+        return 0 if index >= 2 else count(band(code))
+
+    code, windows = search_readings(read)
+    assert code == 32
+    assert windows == [(32, 2451), (48, 2316), (40, 0), (36, 0), (34, 0), (33, 0), (33, 0)]
+    assert search_readings(lambda index, code: 0)[0] == 0
 
 
 # Residual and tracking
