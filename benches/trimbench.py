@@ -22,8 +22,8 @@ class BenchError(Exception):
 
 
 def expected_cases(source, corners):
-    """Case names of the cases module, the table case once for each corner."""
-    names = re.findall(r"^async def (\w+)\(dut", source, flags=re.MULTILINE)
+    """Names of the cocotb tests in the cases module, the table case once for each corner."""
+    names = re.findall(r"^@cocotb\.test\b.*\n(?:@.*\n)*async def (\w+)\(dut", source, flags=re.MULTILINE)
     if TABLE_CASE not in names:
         raise BenchError(f"the cases module has no {TABLE_CASE}")
     cases = []
