@@ -459,3 +459,14 @@ transistors with bcs passives goes further: code 35, a 17.4 MHz step into bit 2 
 bank's switch nodes (previous note), which swells the step into a bit from every higher bit that is off.
 Cutting that coupling further, or trimming the low bits' weights against it, comes before any more tuning
 range, because a wider range costs K0 and FM noise.
+
+Trim bench
+----------
+The first run of the cocotb bench on trim_search failed every case although the search was right. The bench
+read code and the flags in the callback of the edge that raised done, and Icarus runs that callback before
+it applies the other nonblocking updates of the same clock edge, so code still showed the last trial (24
+where the search had kept 23) and done's own change was not yet in the bench's record. The bench now reads
+the outputs 1 ps after done rises. The same run also held every window to a settle of exactly 16 reference
+cycles from the last change of code, which a neighbour window cannot meet when it counts the code just
+tried (bit 0 dropped, so the code above the result is the last trial). Such a window now only has to have
+settled for longer.

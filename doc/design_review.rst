@@ -48,7 +48,8 @@ First review
    * - trim_search hung without divclk.
      - medium
      - Reference-domain time-out, error flag, done still rises.
-     - Not built yet. trim_search is on the pending list with this rule in its entry.
+     - The trim bench's cases dead_div_clk and div_clk_stops_mid_window (each dead window read as 0, error
+       and done) and tune_ready_time_out (error and done 2^15 reference cycles after start).
    * - The CI time did not fit a 2-core machine.
      - medium
      - Budget redone.
@@ -84,11 +85,13 @@ Second review
      - medium
      - code follows code_in from reset until start; the result is held from done until the next start or
        reset.
-     - Not built yet; the rule is in the pending entry for trim_search and its cocotb bench.
+     - The trim bench's case code_in_before_and_after (before start, after done, in and after reset), and
+       every case starts with code following code_in through reset.
    * - The first trim decision could be taken before vtune had settled at 0.6 V.
      - medium
      - The search waits for a tune_ready input after raising hold_tune.
-     - Not built yet; the rule is in the pending entry for trim_search.
+     - The trim bench's cases tune_ready_late (tune_ready 800 cycles before the time-out, no window before
+       it) and tune_ready_time_out.
 
 Review of the first cut
 -----------------------
@@ -136,7 +139,7 @@ One review worked cases through the repairs that the first cut's review asked fo
    * - The filtered gate bias settles in hundreds of microseconds, so a search started soon after enable would count high, and a short tune_ready time-out would end every trim in error.
      - high
      - The settling time is printed. The tester raises tune_ready no sooner than that, and the trim logic's time-out is 2^15 reference cycles (1.02 ms), at least twice it.
-     - ``tuning_noise.tune_settle_us``, enable to both gates within 4 mV, at every corner. The time-out comes with the trim logic, which is not built yet.
+     - ``tuning_noise.tune_settle_us``, enable to both gates within 4 mV, at every corner. The trim bench's cases tune_ready_late and tune_ready_time_out hold the time-out at 2^15 cycles.
    * - The filter resistance carries the varactors' gate current, which under the full swing is several times its operating-point value, and a thin-oxide filter capacitor leaks microamperes.
      - high
      - The series resistance is 0.37 Mohm and the filter capacitor is cap_cmim.
@@ -152,7 +155,9 @@ One review worked cases through the repairs that the first cut's review asked fo
    * - The cocotb reference ignored each window's phase and a 1 ps grid moved the tone.
      - medium
      - The bench derives each window's count from the clocks it drives, at 1 fs precision.
-     - Not built yet; the trim logic and its bench are on the pending list.
+     - The trim bench takes each window's phase from the last divided-clock edge before the window opens
+       and feeds skirttrim.trim's search the count that phase gives, checked against the edges counted. Its
+       case count_equal_to_target runs a 2500 MHz tone, whose divided period is exactly 3.2 ns on the grid.
 
 Review of the repaired bias
 ---------------------------
