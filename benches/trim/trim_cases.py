@@ -202,6 +202,7 @@ class Bench:
                 window.settle_fs == SETTLE_CYCLES * REFERENCE_FS
             assert settled, f"window {index} settled {window.settle_fs} fs"
             if not window.dead:
+                assert window.half_fs == self.halves[window.code], f"window {index} ran div_clk off its code"
                 seen = window.stop_rises - window.start_rises
                 assert seen == expected[index][1], f"window {index} saw {seen} edges, the reference {expected[index]}"
 
@@ -262,21 +263,38 @@ async def dead_div_clk(dut):
     code, windows = bench.expect_search(started, finished, error=True)
     assert code == 0 and all(reading == 0 for _, reading in windows)
 
+    # div_clk comes back, and the next search starts with error cleared
+    bench.alive = True
+    bench.retune()
+    started, finished = await bench.trim()
+    bench.expect_search(started, finished)
+
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def div_clk_stops_mid_window(dut):
     bench = Bench(dut, TABLES[FIRST_TABLE])
     await bench.power_up()
 
-    async def stop_in_third_window():
-        await bench.window_started(2)
-        await Timer(4, "us")
-        bench.stop_clock()
+    # Stop late in a window that would keep its bit, so a count frozen there reaches the target.
+    late_us = 7.9
+    stopped = []
 
-    cocotb.start_soon(stop_in_third_window())
+    async def stop_late_in_a_window():
+        index = 1
+        while True:
+            window = await bench.window_started(index)
+            if index == 5 or trim.count(bench.frequencies[window.code], window_s=late_us * 1e-6) >= bench.target:
+                break
+            index += 1
+        await Timer(late_us, "us")
+        bench.stop_clock()
+        stopped.append(index)
+
+    cocotb.start_soon(stop_late_in_a_window())
     started, finished = await bench.trim()
-    code, windows = bench.expect_search(started, finished, error=True)
-    assert [window.dead for window in bench.windows][:3] == [False, False, True]
+    bench.expect_search(started, finished, error=True)
+    dead = [window.dead for window in bench.windows]
+    assert stopped and dead == [index >= stopped[0] for index in range(len(dead))], f"dead windows {dead}"
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
