@@ -110,6 +110,8 @@ module trim_search (
         distance = (a >= b) ? a - b : b - a;
     endfunction
 
+    // div_count reaches clk_ref without a synchroniser. It is read only after the synchronised stop has
+    // come back, at least two reference cycles after its last change, so that path has a cycle to settle.
     always_comb begin
         returned     = seen & ~running;
         dead         = ~returned & (timer == RETURN_LAST);
