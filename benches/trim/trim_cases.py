@@ -226,13 +226,15 @@ class Bench:
 # Cases
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
-@cocotb.parametrize(corner=list(TABLES))
+@cocotb.parametrize(corner=[cocotb.Param(value=corner, name=corner) for corner in TABLES])
 async def trim_at_table(dut, corner):
     bench = Bench(dut, TABLES[corner])
     await bench.power_up()
     started, finished = await bench.trim()
-    bench.expect_search(started, finished)
-    dut._log.info("%s: code %s", corner, dut.code.value.to_unsigned())
+    code, windows = bench.expect_search(started, finished)
+    phases = [trimtable.window_phase(window.start_fs, window.last_rise_fs, window.half_fs) for window in bench.windows]
+    dut._log.info("%s: code %d, windows %s", corner, code,
+                  ", ".join(f"{trial} {reading} (phase {phase:.3f})" for (trial, reading), phase in zip(windows, phases)))
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
