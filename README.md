@@ -123,3 +123,4 @@ testbenches in `benches/blocks/` are plain ngspice decks for designing one block
 - doc/design_review.rst: the cases raised against the plan and what covers each.
 - doc/design_notes.rst: design failures met on the way, with cause and fix.
 - doc/crossings.rst: the crossed corners, each figure and whether it met its row.
+- doc/trim_search.rst: the trim logic, its ports and clock-domain crossings, and its benches.
