@@ -40,7 +40,7 @@ def main():
             print(f"trimreset: {tool} is not installed", file=sys.stderr)
             return 1
 
-    # an initial value in the RTL would hide a register that reset misses
+    # An initial value in the RTL would hide a register that reset misses.
     if re.search(r"\binitial\b", RTL.read_text()):
         print(f"trimreset: {RTL.name} holds an initial block", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 `timescale 1ps/1fs
-// Reset test of trim_search: its registers start unknown and every output must be known once rst_n falls
+// Reset test of trim_search, whose registers start unknown
 module reset_tb;
     logic        clk_ref;
     logic        rst_n;

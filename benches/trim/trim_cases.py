@@ -150,7 +150,7 @@ class Bench:
         await with_timeout(RisingEdge(self.dut.done), limit_cycles * REFERENCE_FS, "fs")
         finished = now()
 
-        # Read the outputs once the edge that raised done has settled every register
+        # Icarus reports done before it applies the same edge's other updates, so read the outputs 1 ps later.
         await Timer(1, "ps")
         return started, finished
 
@@ -326,7 +326,7 @@ async def start_while_busy(dut):
     bench = Bench(dut, TABLES[FIRST_TABLE])
     await bench.power_up()
 
-    # one short start while the search waits for tune_ready, one held from the third window until after done
+    # a short start during the wait for tune_ready, and one held from the third window until after done
     async def start_again():
         await bench.cycles(10)
         await bench.pulse_start()
@@ -376,7 +376,7 @@ async def count_equal_to_target(dut):
     assert windows[0] == (32, WHOLE_MHZ_TARGET) and windows[1][0] == 48, f"windows {windows}"
     assert code == 32
 
-    # 5 below 2500 and 5 above 2490: a tie, which keeps the lower code
+    # 2495 lies 5 counts from both 2490 and 2500, a tie that keeps the lower code
     bench.target = WHOLE_MHZ_TARGET - 5
     dut.target.value = bench.target
     started, finished = await bench.trim()
