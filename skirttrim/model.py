@@ -164,22 +164,25 @@ def noise_factor(current_density, loss_conductance, celsius):
 
 
 def flicker_corner(frequency, density):
-    """Offset where a drain-current noise density falls to twice its white floor (its last sample)."""
+    """Offset where a drain-current noise density falls to twice its white floor.
+
+    The floor is the spectrum's least density, which must hold within 5% over at least three
+    samples. Above it the density may rise again, as a long device's does near its transit frequency.
+    """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 3:
         raise MeasureError("a noise spectrum needs at least three points")
     if (np.diff(frequency) <= 0).any() or not (np.isfinite(density).all() and (density > 0).all()):
         raise MeasureError("the noise spectrum must rise in frequency and hold positive densities")
-    floor = density[-1]
-    if abs(density[-2] / floor - 1) > 0.05:
-        raise MeasureError("the spectrum's top does not reach a white floor")
-    above = np.nonzero(density > 2 * floor)[0]
+    lowest = int(np.argmin(density))
+    floor = density[lowest]
+    if np.count_nonzero(density < 1.05 * floor) < 3:
+        raise MeasureError("the spectrum shows no white floor")
+    above = np.nonzero(density[:lowest] > 2 * floor)[0]
     if above.size == 0:
         raise MeasureError("the spectrum shows no flicker corner above its first point")
     i = above[-1]
-    if i + 1 >= frequency.size:
-        raise MeasureError("the flicker corner lies at the spectrum's top")
     # log-log interpolation between the last sample above twice the floor and the next
     share = np.log(density[i] / (2 * floor)) / np.log(density[i] / density[i + 1])
     return float(np.exp(np.log(frequency[i]) + share * np.log(frequency[i + 1] / frequency[i])))

@@ -140,6 +140,12 @@ def test_flicker_corner_of_a_known_spectrum():
     assert model.flicker_corner(frequency, 1e-22 * (1 + 600e3 / frequency)) == pytest.approx(600e3, rel=0.02)
 
 
+def test_flicker_corner_below_a_rise_near_transit():
+    frequency = np.logspace(3, 10, 71)
+    density = 1e-22 * (1 + 300e3 / frequency + (frequency / 2e10) ** 2)
+    assert model.flicker_corner(frequency, density) == pytest.approx(300e3, rel=0.02)
+
+
 def test_flicker_corner_needs_a_white_floor():
     frequency = np.logspace(3, 10, 71)
     with pytest.raises(MeasureError):
