@@ -20,7 +20,7 @@ CHECK_CODES = [0, 31, 63]
 CHECK_ENDS = [0.2, 1.0]
 
 # C-V of the varactor pair against its gate-to-channel voltage, gates forced with the tuning at 0.6 V
-CV_GATE = [round(-0.6 + 0.04 * step, 4) for step in range(61)]
+CV_GATE = [round(-1.0 + 0.04 * step, 4) for step in range(71)]
 AC_BAND = (2.0e9, 2.9e9, 19)
 
 VARACTOR = "xdut.xcore.xvaractor"
