@@ -368,13 +368,13 @@ def main():
         side = cmim_side(tank.capacitance(code, vtune) - removed, cmim)
         fixed = f"XCfixed xdut.tank_p xdut.tank_n cap_cmim w={side * 1e6:.4f}u l={side * 1e6:.4f}u"
         spicerun.run(point / "fixed_loss", loss_deck(header, bare, code, vtune, fixed), name="loss")
-        (fixed_frequency, fixed_amplitude, _), = tones_fixed(point / "fixed_tone", header, bare, code, vtune, fixed).values()
-        fixed_conductance, fixed_q = loss_at(point / "fixed_loss" / "loss.txt", fixed_frequency)
-        spicerun.run(point / "fixed_noise", noise_deck(header, bare, code, vtune, fixed_frequency, fixed), name="noise")
+        fixed_conductance, fixed_q = loss_at(point / "fixed_loss" / "loss.txt", frequency)
+        fixed_amplitude = model.current_limited_amplitude(amplitude, 1 / conductance, 1 / fixed_conductance)
+        shift = passive_resonance(point / "fixed_loss" / "loss.txt") - passive_resonance(point / "loss" / "loss.txt")
+        spicerun.run(point / "fixed_noise", noise_deck(header, bare, code, vtune, frequency, fixed), name="noise")
         fixed_noise = measure.read_wrdata(point / "fixed_noise" / "tank_noise.txt", ["inoise_spectrum"], scale="frequency")
         fixed_factor = model.noise_factor(float(np.mean(fixed_noise["inoise_spectrum"])) ** 2, fixed_conductance, celsius)
         fixed_power = model.tank_power(fixed_amplitude, 1 / fixed_conductance)
-        # judged at the varactor tank's own tone, which the equal capacitor meets within a few MHz
         fixed_estimate = model.dbc(model.thermal_term(OFFSETS["100k"], frequency, fixed_power, fixed_q,
                                                       fixed_factor, corner, celsius))
         penalty = estimate["100k"] - fixed_estimate
@@ -382,7 +382,7 @@ def main():
         print(f"point {target / 1e6:.0f} MHz: code {code}, vtune {vtune:.3f} V, {frequency / 1e6:.2f} MHz, "
               f"A {amplitude:.3f} V, Rp {1 / conductance:.0f} ohm, QL {loaded_q:.2f}, F {factor:.2f}, "
               f"K0 {k0 / 1e6:.1f} MHz/V, estimate {estimate['1mhz']:.2f} dBc/Hz at 1 MHz, "
-              f"{estimate['100k']:.2f} at 100 kHz; fixed capacitor {side * 1e6:.2f} um, {fixed_frequency / 1e6:.2f} MHz, "
+              f"{estimate['100k']:.2f} at 100 kHz; fixed capacitor {side * 1e6:.2f} um, resonance {shift / 1e6:+.2f} MHz, "
               f"A {fixed_amplitude:.3f} V, QL {fixed_q:.2f}, F {fixed_factor:.2f}, {fixed_estimate:.2f} dBc/Hz, "
               f"penalty {penalty:.3f} dB")
         estimates.append(estimate["1mhz"])
@@ -424,17 +424,14 @@ def density_at_offsets(gates):
             for label, offset in OFFSETS.items()}
 
 
-def tones_fixed(folder, header, netlist, code, vtune, fixed):
-    """Settled tone of the fixed-capacitor tank, its capacitor added beside the tank."""
-    text = spicerun.deck(header, netlist, [code], [round(vtune, 4)])
-    text = text.replace("Xdut vdd 0 en", f"{fixed}\nXdut vdd 0 en", 1)
-    spicerun.run(folder, text, name="tuning")
-    points = spicerun.halves(folder, [code], [round(vtune, 4)])
-    table = spicerun.settled_frequencies(folder, [code], [round(vtune, 4)], points=points)
-    (record, _, _, start, stop), = spicerun.windows([code], [round(vtune, 4)])
-    wave = measure.read_wrdata(folder / record, ["tank"])
-    window = (wave["time"] >= start) & (wave["time"] <= stop)
-    return {(code, vtune): (table[code][0], np.ptp(wave["tank"][window]) / 2, None)}
+def passive_resonance(path):
+    """Where the disabled tank's susceptance turns from inductive to capacitive."""
+    frequency, admittance = read_admittance(path)
+    turning = np.nonzero((admittance.imag[:-1] < 0) & (admittance.imag[1:] >= 0))[0]
+    if turning.size != 1:
+        raise measure.MeasureError(f"{path}: {turning.size} resonances in the band, need one")
+    i = turning[0]
+    return float(np.interp(0, admittance.imag[i:i + 2], frequency[i:i + 2]))
 
 
 def write_curve(path, curve, corner, celsius):

@@ -470,3 +470,30 @@ the outputs 1 ps after done rises. The same run also held every window to a sett
 cycles from the last change of code, which a neighbour window cannot meet when it counts the code just
 tried (bit 0 dropped, so the code above the result is the last trial). Such a window now only has to have
 settled for longer.
+
+Phase-noise model
+-----------------
+Four things failed while the model was built against the extracted core at typical (model bench at
+commit 0280ae9 and before, outside CI).
+
+The small-signal resonance of the enabled macro is no measure of the tone. With the pair at its operating
+point the AC run resonated at 2820 MHz at code 0 and 0.6 V, against about 2677 MHz in the settled
+transient, because the pair's full small-signal gm lowers the capacitance it shows the tank, and in the
+settled swing its effective gm is just enough to cancel the loss. A single capacitance offset fitted at
+code 31 then left errors of +0.7% at code 0 and -0.3% at code 63. The model now reads the tank's
+capacitance with the macro disabled, where it is flat in frequency, and describes the oscillating pair
+as a shunt inductance and capacitance fitted on four settled tones (codes 8, 24, 40 and 56 at 0.6 V). That
+fitted 44 nH and 68 fF at typical and left at most 0.25% at the points it was checked on.
+
+The bank's bits do not add. The sum of the six single-bit steps was 387 fF while code 63 read 322 fF above
+code 0, which the coupling between the drawn bank's switch nodes explains (Drift margin on the drawn core).
+The model therefore reads every code's capacitance from its own AC run instead of summing bits.
+
+The tail device's drain-current noise rises again above 1 GHz, so a flicker corner read against the
+spectrum's last point found no white floor at slow_hot. The floor is now the spectrum's least density,
+held within 5% over at least three points.
+
+At fast_cold the gate bias sits lower and the swing across the varactor is larger (0.6 V peak), so the
+swing-averaged C-V needed -0.67 V of gate-to-channel voltage, beyond the first sweep's -0.6 V. The sweep now
+reaches -1.0 V. The second .noise run of each point also failed to converge when it followed the tank's
+noise run, and runs first now.

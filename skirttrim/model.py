@@ -150,6 +150,17 @@ def tank_power(amplitude, loss_resistance):
     return amplitude ** 2 / (2 * loss_resistance)
 
 
+def current_limited_amplitude(amplitude, loss_resistance, other_loss_resistance):
+    """Amplitude of the same pair on a tank of another loss resistance, A' = A Rp'/Rp.
+
+    The tails set the current into the tank, so the swing scales with the loss resistance. Where the
+    swing is held by the tails' headroom instead, this reads high, and the other tank's power with it.
+    """
+    if not (amplitude > 0 and loss_resistance > 0 and other_loss_resistance > 0):
+        raise MeasureError("amplitude and loss resistances must be positive")
+    return amplitude * other_loss_resistance / loss_resistance
+
+
 def noise_factor(current_density, loss_conductance, celsius):
     """Noise current into the tank over the tank loss's own share, S_i / (4 k T G_loss).
 

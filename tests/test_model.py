@@ -168,3 +168,8 @@ def test_read_table_fails_on_a_bad_record(name):
 def test_read_table_fails_on_another_header():
     with pytest.raises(MeasureError):
         model.read_table(CASES / "model_parts_good.txt", ["code", "frequency_hz"])
+
+
+def test_current_limited_amplitude_follows_the_loss_resistance():
+    assert model.current_limited_amplitude(1.1, 930, 970) == pytest.approx(1.1 * 970 / 930)
+    assert model.current_limited_amplitude(1.1, 970, 930) == pytest.approx(1.1 * 930 / 970)

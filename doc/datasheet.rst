@@ -1,0 +1,194 @@
+skirttrim datasheet
+===================
+
+skirttrim is a 2.44 GHz differential Colpitts VCO hard macro in IHP SG13G2 (sg13_lv devices) for the
+synthesizer of a low-power ISM transceiver. A common-drain pair with one tail under each source drives a
+tank made of an external 6 nH lumped coil, a 6-bit binary-weighted cap_cmim bank and a small
+inversion-mode MOS varactor. The bank places the band once, at production test, where the trim logic
+(trim_search) counts the divided clock against the reference and picks the code. The varactor then only
+tracks drift over temperature and supply, so K0 stays below 75 MHz/V and the tuning path adds little FM
+noise. The varactor is AC-coupled to the tank, and its gates are biased from a quiet replica through a
+0.2 Mohm, 210 pF filter, which holds its C-V midpoint near a tuning voltage of 0.6 V. Source followers feed
+a CML output buffer and a CML divide-by-8, whose output is the divided clock for the trim logic.
+
+The core (pair, tails, bank and varactor) is drawn by scripts/draw_core.py, and every transistor figure
+below comes from its extraction (the kit's KLayout devices with Magic's wiring capacitance), with the bias,
+follower, buffer and divider as schematics with estimated wire loads. Phase-noise figures come from the
+model in skirttrim/model.py, which takes its parameters from block runs of that same netlist at each corner.
+
+.. image:: core_layout.png
+   :width: 60%
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V; the coil's centre tap is on vdd
+   * - en
+     - in
+     - enables every current source; the varactor's gate bias runs while en is low
+   * - code0 to code5
+     - in
+     - bank code, CMOS levels; a higher code switches in more capacitance and lowers the tone
+   * - vtune
+     - in
+     - tuning voltage, 0.2 to 1.0 V; the tone rises with it
+   * - iref
+     - in
+     - 50 uA reference current into the bias block
+   * - outp, outn
+     - out
+     - buffered differential tone, CML, into 100 fF a side
+   * - divclk
+     - out
+     - tone divided by 8, CMOS levels into 20 fF, for trim_search's div_clk
+
+trim_search is synthesisable SystemVerilog (rtl/trim_search.sv). Its ports and timing are in the
+trim_search document. Its clk_ref is a 32 MHz reference, and it drives code0 to code5.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Least
+     - Typical
+     - Greatest
+   * - supply vdd
+     - 1.14 V
+     - 1.20 V
+     - 1.26 V
+   * - temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - vtune
+     - 0.2 V
+     - 0.6 V
+     - 1.0 V
+   * - iref (from 1 Mohm and 0.5 pF)
+     -
+     - 50 uA
+     -
+   * - reference clock clk_ref
+     -
+     - 32 MHz
+     -
+   * - coil (lumped model, Q 12 at 2.44 GHz)
+     -
+     - 6 nH differential
+     -
+
+The sign-off corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V,
+85 C) and fast_cold (ff, 1.26 V, -40 C), the slow and fast corners with the kit's worst- and best-case
+resistors and capacitors.
+
+Electrical characteristics
+--------------------------
+
+Each row is the specification's limit, the value at the typical corner and the worst over the corners
+and the codes the row judges, with the corner and code where it was read. The last column says whether
+the figure comes from the transistors (the extracted core with schematic blocks around it), from the model
+or from the logic. Every phase-noise figure is an estimate built from .noise, tank Q, amplitude and
+Leeson's equation. The stretch rows are goals and gate nothing.
+
+.. include:: results_table.rst
+
+Phase-noise estimate
+--------------------
+
+The estimate is L(fm) = 10 log10[(2FkT/P)(f0/(2 QL fm))^2 (1 + fc/fm) + S_v K0^2/(2 fm^2)]. At each corner
+the model bench finds every code and tuning voltage that puts the tone at 2.40, 2.44 and 2.48 GHz, runs a
+settled transient there for the amplitude, an AC run of the disabled tank for its loss resistance Rp and
+loaded Q, and a .noise run of the enabled macro for the noise current into the tank (F is that over the
+tank loss's own 4kT/Rp) and for S_v, the noise of the varactor pair's common-mode gate-to-channel voltage.
+fc is the larger 1/f corner of the gain and tail devices at their operating point. K0 is the model's own
+slope. The tuning penalty compares the estimate at 100 kHz with that of the same tank with the varactor,
+its feed and its bias replaced by a cap_cmim of equal capacitance, with that tank's own amplitude, loss and
+noise.
+
+.. image:: datasheet_phase_noise.png
+   :width: 70%
+
+Trim procedure
+--------------
+
+The part is trimmed once, at 1.20 V and 27 C, and the code is stored by the tester for every later
+power-up. The steps are:
+
+1. Power the part at 1.20 V and 27 C with iref at 50 uA and en low. The varactor's gate bias runs while en
+   is low.
+2. Raise en and hold vtune at 0.6 V from a source that settles within the gate time constant below.
+3. Set target to 2440 (one count is 1 MHz of the tank) and raise start. trim_search raises hold_tune and
+   busy.
+4. While hold_tune is high, keep vtune at 0.6 V. Raise tune_ready once `tune_settle_us` has passed after
+   enable and vtune has settled. The tuning-noise bench reads that time from enable, with the gate bias at
+   its operating point while en is low, as 0 us at every sign-off corner, because the filter is already
+   charged when en rises. A search whose tune_ready never comes ends with error and done after 2^15
+   reference cycles (1.02 ms).
+5. trim_search takes eight windows of 16 settling and 256 counting reference cycles each, about 70 us, and
+   raises done. If error is high, the divided clock was dead or tune_ready timed out, and the part fails.
+6. Read code and store it. At every later power-up, code_in carries the stored code, and code follows it
+   until the next start.
+
+After a vtune step the tone settles with the gates' own time constant, about 5 ns (9 kohm gate resistors
+with the coupling and varactor capacitance). The tuning benches read the frequency within 15 kHz of its
+final value 10 to 20 ns after a 0.8 V step.
+
+Errors before and after trim
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Error
+     - Taken
+     - How it is bounded
+   * - band placement (process and MIM spread)
+     - before trim
+     - trim removes it, as long as the band covers 2.30 to 2.60 GHz (coverage rows) and adjacent codes overlap (overlap rows)
+   * - residual
+     - after trim
+     - half a code step plus one count (1 MHz), left at the trimmed code; the drift rows include the worst residual
+   * - drift over temperature
+     - after trim
+     - from the code chosen at 27 C, 2.44 GHz stays inside the tuning range at -40 C and 85 C (drift row)
+   * - supply pushing
+     - after trim
+     - the part is trimmed at 1.20 V and judged at 1.14 V and 1.26 V (supply_margin row)
+   * - K0
+     - after trim
+     - the synthesizer's loop sees the trimmed code's slope; at most 75 MHz/V at every code (k0 row)
+   * - phase noise
+     - after trim
+     - judged at every code and tuning voltage that puts the tone at 2.40, 2.44 or 2.48 GHz (phase_noise and tuning_penalty rows)
+
+Curves
+------
+
+Frequency against code at both ends of the tuning range, at three corners:
+
+.. image:: datasheet_frequency_code.png
+   :width: 70%
+
+Frequency against vtune at codes 0 and 63, with K0:
+
+.. image:: datasheet_frequency_vtune.png
+   :width: 70%
+
+Start-up envelope from enable:
+
+.. image:: datasheet_startup.png
+   :width: 70%
