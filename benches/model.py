@@ -33,22 +33,9 @@ REFERENCE_SIDES = (10e-6, 20e-6)
 
 
 def bench_sources(enable, vtune="0.6"):
-    return [
-        "Vdd vdd 0 {vdd}",
-        "Vbench bench 0 {vdd}",
-        "Iref bench iref 50u",
-        "Rref iref 0 1meg",
-        "Cref iref 0 0.5p",
-        f"Ven en_drive 0 {enable}",
-        "Ren en_drive en 1k",
-        *[line for bit in range(6) for line in (f"Vcode{bit} code{bit}_drive 0 0", f"Rcode{bit} code{bit}_drive code{bit} 1k")],
-        f"Vtune vtune_drive 0 {vtune} ac 1",
-        "Rtune vtune_drive vtune 1k",
-        "Xdut vdd 0 en code0 code1 code2 code3 code4 code5 vtune iref outp outn divclk skirttrim",
-        "Coutp outp 0 100f",
-        "Coutn outn 0 100f",
-        "Cdiv divclk 0 20f",
-    ]
+    """The macro and its bench, with code sources that alter sets without a new parse."""
+    codes = [line for bit in range(6) for line in (f"Vcode{bit} code{bit}_drive 0 0", f"Rcode{bit} code{bit}_drive code{bit} 1k")]
+    return spicerun.macro_bench(enable, f"{vtune} ac 1", codes)
 
 
 def set_code(code):

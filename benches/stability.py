@@ -60,20 +60,7 @@ def broken_netlist(netlist):
 def macro(vtune=0.6):
     return [
         f".param code={CODE}",
-        "Vdd vdd 0 {vdd}",
-        "Vbench bench 0 {vdd}",
-        "Iref bench iref 50u",
-        "Rref iref 0 1meg",
-        "Cref iref 0 0.5p",
-        "Ven en_drive 0 {vdd}",
-        "Ren en_drive en 1k",
-        f"Vtune vtune_drive 0 {vtune:g}",
-        "Rtune vtune_drive vtune 1k",
-        *spicerun.code_sources(),
-        "Xdut vdd 0 en code0 code1 code2 code3 code4 code5 vtune iref outp outn divclk skirttrim",
-        "Coutp outp 0 100f",
-        "Coutn outn 0 100f",
-        "Cdiv divclk 0 20f",
+        *spicerun.macro_bench(vtune=f"{vtune:g}"),
     ]
 
 
@@ -133,10 +120,7 @@ def startup_deck(header, netlist, ramp):
         f".include {header}",
         f".include {netlist}",
         *supply,
-        "Vbench bench 0 {vdd}",
-        "Iref bench iref 50u",
-        "Rref iref 0 1meg",
-        "Cref iref 0 0.5p",
+        *spicerun.reference_sources(),
         "Vtune vtune_drive 0 0.6",
         "Rtune vtune_drive vtune 1k",
         "Xcoil tank_p tank_n vdd coil",

@@ -32,18 +32,10 @@ RESISTOR_MODELS = ("rppd", "rhigh", "rsil")
 CORE_PATHS = {"varactor": "xdut.xcore.xvaractor", "core": "xdut.xcore"}
 
 
-def sources(vtune, enable, ac=""):
-    return [
-        "Vdd vdd 0 {vdd}",
-        "Vbench bench 0 {vdd}",
-        "Iref bench iref 50u",
-        "Rref iref 0 1meg",
-        "Cref iref 0 0.5p",
-        f"Ven en_drive 0 {enable}",
-        "Ren en_drive en 1k",
-        f"Vtune vtune_drive 0 {vtune if isinstance(vtune, str) else f'{vtune:g}'}{ac}",
-        "Rtune vtune_drive vtune 1k",
-    ]
+def sources(vtune, enable):
+    """Supply, reference, enable and tuning sources for decks that instance the blocks without the macro."""
+    return ["Vdd vdd 0 {vdd}", *spicerun.reference_sources(), f"Ven en_drive 0 {enable}", "Ren en_drive en 1k",
+            f"Vtune vtune_drive 0 {vtune}", "Rtune vtune_drive vtune 1k"]
 
 
 def resistor(netlist, ends):
@@ -75,12 +67,7 @@ def noise_deck(header, netlist, resistors):
         f".include {netlist}",
         f".include {ROOT / 'circuits/skirttrim.spice'}",
         f".param code={CODE}",
-        *sources(0.6, "{vdd}", " ac 1"),
-        *spicerun.code_sources(),
-        "Xdut vdd 0 en code0 code1 code2 code3 code4 code5 vtune iref outp outn divclk skirttrim",
-        "Coutp outp 0 100f",
-        "Coutn outn 0 100f",
-        "Cdiv divclk 0 20f",
+        *spicerun.macro_bench(vtune="0.6 ac 1"),
         "* mean of the two gates, linear so .noise keeps it",
         f"Ehalf half 0 {gate_p} 0 0.5",
         f"Emean gate_mean half {gate_n} 0 0.5",
@@ -120,7 +107,7 @@ def settle_deck(header, netlist):
         "* tuning bias settling from enable",
         f".include {header}",
         f".include {netlist}",
-        *sources(0.6, f"pwl(0 0 {T_ENABLE:g} 0 {T_ENABLE + 100e-12:g} {{vdd}})"),
+        *sources("0.6", f"pwl(0 0 {T_ENABLE:g} 0 {T_ENABLE + 100e-12:g} {{vdd}})"),
         "Xcoil tank_p tank_n vdd coil",
         "Xbias iref en vbn_unused vbf vbb vbd ivar vcm vdd 0 bias",
         "Xcore tank_p tank_n vtune ivar 0 0 0 0 0 0 0 vdd 0 core",
@@ -152,12 +139,7 @@ def enable_deck(header, netlist):
         f".include {ROOT / 'circuits/skirttrim.spice'}",
         f".options {spicerun.OPTIONS}",
         f".param code={ENABLE_CODE} tune={ENABLE_VTUNE[0]:g}",
-        *sources("{tune}", f"pwl(0 0 {T_ENABLE_EDGE:g} 0 {T_ENABLE_EDGE + 100e-12:g} {{vdd}})"),
-        *spicerun.code_sources(),
-        "Xdut vdd 0 en code0 code1 code2 code3 code4 code5 vtune iref outp outn divclk skirttrim",
-        "Coutp outp 0 100f",
-        "Coutn outn 0 100f",
-        "Cdiv divclk 0 20f",
+        *spicerun.macro_bench(enable=f"pwl(0 0 {T_ENABLE_EDGE:g} 0 {T_ENABLE_EDGE + 100e-12:g} {{vdd}})"),
         "* kick: 0.3 pC into the tank",
         f"Ikick xdut.tank_n xdut.tank_p pulse(0 1m {kick:g} 0.1n 0.1n 0.1n 1)",
         ".control",

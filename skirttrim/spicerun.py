@@ -72,6 +72,29 @@ def code_sources(prefix="code"):
     return lines
 
 
+def reference_sources():
+    """The bench's 50 uA reference from 1 Mohm and 0.5 pF, off a rail at vdd."""
+    return ["Vbench bench 0 {vdd}", "Iref bench iref 50u", "Rref iref 0 1meg", "Cref iref 0 0.5p"]
+
+
+def macro_bench(enable="{vdd}", vtune="{tune}", codes=None):
+    """The macro with its supply, reference, enable, code and tuning sources, each through its bench
+    impedance, and its outputs loaded as the next stages load them. codes replaces code_sources()."""
+    return [
+        "Vdd vdd 0 {vdd}",
+        *reference_sources(),
+        f"Ven en_drive 0 {enable}",
+        "Ren en_drive en 1k",
+        *(code_sources() if codes is None else codes),
+        f"Vtune vtune_drive 0 {vtune}",
+        "Rtune vtune_drive vtune 1k",
+        "Xdut vdd 0 en code0 code1 code2 code3 code4 code5 vtune iref outp outn divclk skirttrim",
+        "Coutp outp 0 100f",
+        "Coutn outn 0 100f",
+        "Cdiv divclk 0 20f",
+    ]
+
+
 def plateau_times(plateaus, first=None):
     """(start, stop) of each plateau of one run; plateaus is a list of tuning voltages."""
     times, start = [], 0.0
@@ -126,20 +149,7 @@ def deck(header, netlist, codes, plateaus, temperature=None, saves=(), probes=No
     lines += [
         ".param code=0",
         f".param tune={plateaus[0]:g}",
-        "Vdd vdd 0 {vdd}",
-        "Vbench bench 0 {vdd}",
-        "Iref bench iref 50u",
-        "Rref iref 0 1meg",
-        "Cref iref 0 0.5p",
-        "Ven en_drive 0 {vdd}",
-        "Ren en_drive en 1k",
-        *code_sources(),
-        f"Vtune vtune_drive 0 {vtune_pwl(plateaus, first) if stepped else '{tune}'}",
-        "Rtune vtune_drive vtune 1k",
-        "Xdut vdd 0 en code0 code1 code2 code3 code4 code5 vtune iref outp outn divclk skirttrim",
-        "Coutp outp 0 100f",
-        "Coutn outn 0 100f",
-        "Cdiv divclk 0 20f",
+        *macro_bench(vtune=vtune_pwl(plateaus, first) if stepped else "{tune}"),
         "* kick: 0.3 pC into the tank starts it near its final swing",
         "Ikick xdut.tank_n xdut.tank_p pulse(0 1m 0.1n 0.1n 0.1n 0.1n 1)",
         ".control",
