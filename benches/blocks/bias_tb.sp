@@ -21,26 +21,26 @@ Crefsource iref 0 0.5p
 
 Xbias iref en vbn vbf vbb vbd ivar vcm vdd 0 bias
 
-* tail loads
-XMtailn drainn vbn 0 0 sg13_lv_nmos w=480u l=0.5u ng=96
+* tail loads, as drawn and netlisted: both core tails, both followers, the buffer and the divider
+XMtailn drainn vbn 0 0 sg13_lv_nmos w=550u l=0.5u ng=110
 XMtailf drainf vbf 0 0 sg13_lv_nmos w=160u l=0.5u ng=32
 XMtailb drainb vbb 0 0 sg13_lv_nmos w=200u l=0.5u ng=40
-XMtaild draind vbd 0 0 sg13_lv_nmos w=300u l=0.5u ng=60
+XMtaild draind vbd 0 0 sg13_lv_nmos w=280u l=0.5u ng=56
 Vdrainn drainn 0 0.3
 Vdrainf drainf 0 0.3
 Vdrainb drainb 0 0.3
 * The divider's tail drain toggles from 200 ns, to show how much of its kick reaches vbn.
 Vdraind draind 0 pulse(0.3 0.5 200n 50p 50p 360p 820p)
 
-* ivar at the top of its range
-Vivar ivar 0 0.9
+* ivar: the filtered gate bias, loaded by its wire; the core's gate resistors draw no DC current
+XCivar ivar 0 cparasitic c=20f
 
 * vcm wiring
 XCvcm vcm 0 cparasitic c=50f
 
 .options method=gear reltol=1e-4
 .control
-save v(vbn) v(vbf) v(vbb) v(vbd) v(vcm) i(Vdd) i(Vivar) i(Vdrainn) i(Vdrainf) i(Vdrainb) i(Vdraind)
+save v(vbn) v(vbf) v(vbb) v(vbd) v(vcm) i(Vdd) v(ivar) i(Vdrainn) i(Vdrainf) i(Vdrainb) i(Vdraind)
 tran 50p 260n
 
 * settled figures, drains still at 0.3 V
@@ -50,7 +50,7 @@ meas tran tail_n avg i(Vdrainn) from=180n to=200n
 meas tran tail_f avg i(Vdrainf) from=180n to=200n
 meas tran tail_b avg i(Vdrainb) from=180n to=200n
 meas tran tail_d avg i(Vdraind) from=180n to=200n
-meas tran ivar_current avg i(Vivar) from=180n to=200n
+meas tran ivar_v avg v(ivar) from=180n to=200n
 meas tran vbn_v avg v(vbn) from=180n to=200n
 meas tran vbf_v avg v(vbf) from=180n to=200n
 meas tran vbb_v avg v(vbb) from=180n to=200n
@@ -84,14 +84,13 @@ let tail_n_ua = -1e6*tail_n
 let tail_f_ua = -1e6*tail_f
 let tail_b_ua = -1e6*tail_b
 let tail_d_ua = -1e6*tail_d
-let ivar_ua = 1e6*ivar_current
 let supply_ua = -1e6*supply
 let supply_off_ua = -1e6*supply_off
 echo "tail_n_ua = $&tail_n_ua"
 echo "tail_f_ua = $&tail_f_ua"
 echo "tail_b_ua = $&tail_b_ua"
 echo "tail_d_ua = $&tail_d_ua"
-echo "ivar_ua = $&ivar_ua"
+echo "ivar_v = $&ivar_v"
 echo "vcm_v = $&vcm_v"
 echo "vbn_v = $&vbn_v"
 echo "supply_ua = $&supply_ua"
