@@ -497,3 +497,12 @@ At fast_cold the gate bias sits lower and the swing across the varactor is large
 swing-averaged C-V needed -0.67 V of gate-to-channel voltage, beyond the first sweep's -0.6 V. The sweep now
 reaches -1.0 V. The second .noise run of each point also failed to converge when it followed the tank's
 noise run, and runs first now.
+
+The same AC runs show how far the bank's carries are from binary. With every other bit off, bit 0 adds
+9.77 fF and bit 5 180.9 fF; with every other bit on, 2.05 fF and 151.3 fF (typical, disabled macro). Some
+carries then step backwards: code 8 reads 0.35 fF less than code 7 and code 20 5.3 fF less than code 19.
+The CI tuning run of commit c6a050c shows the same on the transistors (code 20 at 2461.6 to 2493.1 MHz,
+7.6 MHz above code 19), and the model follows it, because it reads every code. Against all 128 points of
+that run the model's largest error was 0.25% (code 0, 0.2 V). The overlap rows still hold, since adjacent
+ranges overlap either way, but a binary search on such a bank can keep a code farther from the target than
+a neighbour two codes away, which is part of what the drift margins carry.
