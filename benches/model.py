@@ -1,5 +1,4 @@
 """Model bench: the tank's parts and noise from block runs, then the phase-noise estimate and its check."""
-import os
 import pathlib
 import sys
 
@@ -39,7 +38,7 @@ def bench_sources(enable, vtune="0.6"):
 
 
 def set_code(code):
-    supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    supply = spicerun.signoff_supply()
     return [f"alter Vcode{bit} dc = {supply * ((code >> bit) & 1):g}" for bit in range(6)]
 
 
@@ -266,10 +265,7 @@ def cmim_side(capacitance, references):
 
 def main():
     header, netlist, folder = spicerun.signoff_environment()
-    try:
-        celsius = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        raise spicerun.SimulationError("SIGNOFF_TEMP is not set; run this bench through signoff") from None
+    celsius = spicerun.signoff_temperature()
     print("every phase-noise figure is an estimate built from .noise, tank Q, amplitude and Leeson's equation")
 
     # tank parts

@@ -1,5 +1,4 @@
 """Tuning-noise bench: noise on the varactor gates, their drop under the swing, and their settling from enable."""
-import os
 import pathlib
 import re
 import sys
@@ -244,10 +243,7 @@ def resistances(log):
 
 def main():
     header, netlist, folder = spicerun.signoff_environment()
-    try:
-        celsius = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        raise spicerun.SimulationError("SIGNOFF_TEMP is not set to a temperature; run this bench through signoff") from None
+    celsius = spicerun.signoff_temperature()
     resistors = [resistor(netlist, FILTER), *(resistor(netlist, GATE_RESISTORS[side]) for side in "pn")]
 
     spicerun.run(folder / "noise", noise_deck(header, netlist, resistors), name="noise")

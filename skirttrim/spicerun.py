@@ -340,3 +340,20 @@ def signoff_environment():
                 pathlib.Path(os.environ["SIGNOFF_DIR"]))
     except KeyError as error:
         raise SimulationError(f"{error} is not set; run this bench through signoff") from None
+
+
+def signoff_temperature():
+    """The corner's temperature in C that signoff hands a command bench."""
+    return _signoff_number("SIGNOFF_TEMP")
+
+
+def signoff_supply():
+    """The corner's supply in V that signoff hands a command bench."""
+    return _signoff_number("SIGNOFF_VDD")
+
+
+def _signoff_number(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{name} is not set to a number; run this bench through signoff") from None

@@ -222,3 +222,14 @@ def test_a_failing_difference_runs_its_whole_chain_again(tmp_path, monkeypatch):
     with pytest.raises(measure.SettleError, match="code 3 at 0.4 V against code 3 at 0.6 V"):
         spicerun.differences(tmp_path, "h", "n", [3, 5], [0.2, 0.4, 0.6], pairs)
     assert sent == [[(3, 0), (3, 1), (3, 2)]]
+
+
+def test_signoff_numbers_must_be_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "one")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.signoff_temperature()
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.signoff_supply()
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert spicerun.signoff_temperature() == -40
