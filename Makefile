@@ -2,10 +2,10 @@
 PYTHON ?= python3
 CONFIG = signoff/skirttrim.toml
 
-.PHONY: setup run test bank signoff corners crossings layout extract lvs plot
+.PHONY: setup run test bank signoff corners crossings layout extract lvs plot datasheet-plots
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 	command -v patch >/dev/null || (apt-get update -qq && apt-get install -y -qq patch)
 
 # whole macro at typical, codes 0 and 63, on the drawn core
@@ -46,3 +46,7 @@ corners:
 # crossed corners, outside CI: block benches, the chain at code 31, tuning noise and drift
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# datasheet plots in doc/ from run folders, the first winning for each corner: make datasheet-plots RUNS="..."
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py $(RUNS)

@@ -459,3 +459,14 @@ transistors with bcs passives goes further: code 35, a 17.4 MHz step into bit 2 
 bank's switch nodes (previous note), which swells the step into a bit from every higher bit that is off.
 Cutting that coupling further, or trimming the low bits' weights against it, comes before any more tuning
 range, because a wider range costs K0 and FM noise.
+
+Reset timed against the divided clock
+-------------------------------------
+The first constraints for the trim logic bound every path from the clk_ref domain into div_clk by one
+div_clk period (2.6 ns). The input delay of rst_n (6 ns against clk_ref) counted into that bound, so on a
+trial netlist run through the stock flow the reset's paths into the div_clk registers read -3.9 ns at the
+slow corner. trim_search releases its reset into div_clk through a two-flop synchroniser of its own, so
+rst_n got a false path to div_clk. The count that returns to clk_ref is held still for at least two
+reference cycles before it is read, so that way is bound by one reference period (31.25 ns). On
+trim_search itself the flow then read a worst setup slack of 0.2456 ns (slow corner, div_clk), a worst
+hold slack of 0.0684 ns (fast corner) and no violation after detailed routing, in 222 s of CPU time.
