@@ -34,9 +34,25 @@ def main():
     steepest_slope, steepest_code, centre = max(candidates)
     print(f"steepest point {centre:.3f} V at code {steepest_code}, {steepest_slope / 1e6:.2f} MHz/V")
 
+    # sweep records for the datasheet: the first run's readings and the settled slopes
+    readings = spicerun.halves(folder / "sweep", SWEEP_CODES, SWEEP)
+    with open(folder / "k0_sweep.csv", "w") as record:
+        record.write("code,vtune_v,f_hz\n")
+        for (code, index), value in sorted(readings.items()):
+            if not isinstance(value, Exception):
+                record.write(f"{code},{SWEEP[index]:g},{value[0]:.1f}\n")
+    with open(folder / "k0_slopes.csv", "w") as record:
+        record.write("code,vtune_v,k0_hz_per_v\n")
+        for code in SWEEP_CODES:
+            record.writelines(f"{code},{(low + high) / 2:g},{slope:.1f}\n"
+                              for low, high, slope in zip(SWEEP, SWEEP[1:], sweeps[code]))
+
     # every code at the steepest point
     pair = [round(centre - PAIR / 2, 4), round(centre + PAIR / 2, 4)]
     k0 = [table[0] for table in slopes(folder / "pairs", header, netlist, CODES, pair, "pairs").values()]
+    with open(folder / "k0_codes.csv", "w") as record:
+        record.write("code,vtune_v,k0_hz_per_v\n")
+        record.writelines(f"{code},{centre:g},{k0[code]:.1f}\n" for code in CODES)
     for code in CODES:
         print(f"code {code}: {k0[code] / 1e6:.2f} MHz/V")
     largest, code = measure.greatest(k0 + [steepest_slope])

@@ -33,6 +33,10 @@ def main():
                                     lambda points: [key for key, value in points.items() if spicerun.unsettled(value)],
                                     saves=SAVES, probes=PROBES)
     table = spicerun.settled_frequencies(folder, CODES, ENDS, points=points)
+    with open(folder / "tuning.csv", "w") as record:
+        record.write("code,vtune_v,f_hz\n")
+        for code in CODES:
+            record.writelines(f"{code},{vtune:g},{f:.1f}\n" for vtune, f in zip(ENDS, table[code]))
     ranges = [(min(table[code]), max(table[code])) for code in CODES]
     for code, (low, high) in zip(CODES, ranges):
         print(f"code {code}: {low / 1e6:.2f} to {high / 1e6:.2f} MHz")
