@@ -4,6 +4,7 @@ import datetime
 import importlib.util
 import pathlib
 import sys
+import textwrap
 
 import matplotlib
 
@@ -41,11 +42,12 @@ def label(where):
 
 
 def run_name(folder, where):
-    """How a datasheet cites the run: its command, configuration, bench and corner."""
+    """How a datasheet cites the run: its command and the corner folder it was read from."""
     parts = folder.name.split(".")
     if len(parts) >= 3 and parts[-2] == "sim":
-        return f"signoff sim {parts[0]} {parts[-1]}, {label(where)}"
-    return f"signoff run {folder.name}, {label(where)}"
+        corner, _, code = where.partition("_code_")
+        return f"signoff sim signoff/{parts[0]}.toml {parts[-1]} --corner {corner}" + (f", code {code}" if code else "")
+    return f"signoff run signoff/{folder.name}.toml, {label(where)}"
 
 
 def find(folders, bench, filename, wheres=None):
@@ -61,7 +63,7 @@ def find(folders, bench, filename, wheres=None):
                 stamp = datetime.datetime.fromtimestamp(written, datetime.timezone.utc)
                 found[where] = (path, f"{run_name(folder, where)}, {stamp:%Y-%m-%d %H:%M} UTC")
     if not found:
-        raise PlotError(f"no {bench} run with {filename} in {', '.join(str(folder) for folder in folders)}")
+        raise PlotError(f"no {bench} run with {filename} in {', '.join(folder.name for folder in folders)}")
     missing = [where for where in wheres or [] if where not in found]
     if missing:
         raise PlotError(f"no {bench} run at {', '.join(missing)}")
@@ -93,15 +95,16 @@ def read_csv(path, columns):
 
 def finish(figure, axes, title, source, names, path):
     axes.set_title(f"{title}\n{source}", fontsize=9)
-    figure.text(0.01, 0.01, "run: " + "; ".join(names), fontsize=6, va="bottom", wrap=True)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    lines = textwrap.wrap("run: " + "; ".join(names), 150)
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6, va="bottom")
+    figure.tight_layout(rect=(0, 0.02 + 0.1 * len(lines) / figure.get_size_inches()[1], 1, 1))
     figure.savefig(path, dpi=100)
     plt.close(figure)
 
 
 # plots
 
-def tuning_range(folders, path):
+def tuning_range(folders, path, source):
     figure, axes = plt.subplots(figsize=SIZE)
     names = []
     for where, data, name in find(folders, "tuning", "tuning.csv", TUNING_CORNERS):
@@ -117,11 +120,11 @@ def tuning_range(folders, path):
     axes.set_ylabel("frequency (MHz)")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    finish(figure, axes, "Frequency against code at both tuning ends", SOURCE, names, path)
+    finish(figure, axes, "Frequency against code at both tuning ends", source, names, path)
     return names
 
 
-def k0_sweep(folders, path):
+def k0_sweep(folders, path, source):
     figure, (axes, slope_axes) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], SIZE[1] * 1.4))
     names = []
     for where, data, name in find(folders, "k0", "k0_sweep.csv"):
@@ -150,14 +153,15 @@ def k0_sweep(folders, path):
     slope_axes.set_ylim(bottom=0)
     slope_axes.legend(fontsize=7)
     slope_axes.grid(alpha=0.3)
-    finish(figure, axes, "Frequency and K0 against vtune", SOURCE, names, path)
+    finish(figure, axes, "Frequency and K0 against vtune", source, names, path)
     return names
 
 
-def startup_envelope(folders, path):
+def startup_envelope(folders, path, source):
     chain = load_chain_post()
     figure, axes = plt.subplots(figsize=SIZE)
     names = []
+    colours = {}
     for where, data, name in find(folders, "chain", "chain.txt"):
         wave = measure.read_wrdata(data, ["tank"])
         try:
@@ -165,16 +169,20 @@ def startup_envelope(folders, path):
         except measure.MeasureError as error:
             raise PlotError(f"{data}: {error}") from None
         names.append(name)
-        axes.plot((middle - chain.T_ENABLE) * 1e9, swing / 2, label=label(where))
+        corner = where.split("_code_")[0]
+        if corner not in colours:
+            colours[corner] = axes.plot([], [])[0].get_color()
+        style = "-" if where.endswith("_code_0") else "--"
+        axes.plot((middle - chain.T_ENABLE) * 1e9, swing / 2, style, color=colours[corner], label=label(where))
     axes.set_xlabel("time from enable (ns)")
     axes.set_ylabel("tank amplitude (V peak)")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    finish(figure, axes, "Start-up envelope of the tank", SOURCE, names, path)
+    finish(figure, axes, "Start-up envelope of the tank", source, names, path)
     return names
 
 
-def phase_noise(folders, path):
+def phase_noise(folders, path, source):
     figure, axes = plt.subplots(figsize=SIZE)
     names = []
     for where, data, name in find(folders, "model", "pn_curve.csv"):
@@ -188,15 +196,15 @@ def phase_noise(folders, path):
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
-    finish(figure, axes, "Phase-noise estimate against offset", ESTIMATE, names, path)
+    finish(figure, axes, "Phase-noise estimate against offset", source, names, path)
     return names
 
 
 PLOTS = {
-    "tuning_range.png": tuning_range,
-    "k0_sweep.png": k0_sweep,
-    "startup_envelope.png": startup_envelope,
-    "phase_noise.png": phase_noise,
+    "tuning_range.png": (tuning_range, SOURCE),
+    "k0_sweep.png": (k0_sweep, SOURCE),
+    "startup_envelope.png": (startup_envelope, SOURCE),
+    "phase_noise.png": (phase_noise, ESTIMATE),
 }
 
 
@@ -211,15 +219,15 @@ def main():
     folders = arguments.runs or sorted((ROOT / "build/signoff").glob("*/"), key=lambda folder: ".sim." in folder.name)
     arguments.out.mkdir(parents=True, exist_ok=True)
     record, skipped = [], []
-    for filename, plot in PLOTS.items():
+    for filename, (plot, source) in PLOTS.items():
         try:
-            names = plot(folders, arguments.out / filename)
+            names = plot(folders, arguments.out / filename, source)
         except (PlotError, measure.MeasureError) as error:
             print(f"plot_datasheet: {filename} not made: {error}", file=sys.stderr)
             record.append(f"{filename}: not made, {error}")
             skipped.append(filename)
             continue
-        record.append(f"{filename}: " + "; ".join(names))
+        record.append(f"{filename} ({source}): " + "; ".join(names))
         print(f"{filename}: {len(names)} runs")
 
     (arguments.out / "datasheet_plots.txt").write_text("\n".join(record) + "\n")

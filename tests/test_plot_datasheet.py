@@ -48,14 +48,32 @@ def test_first_folder_wins_for_each_corner_and_a_missing_corner_fails(tmp_path):
     other = tuning_run(single, "slow_hot", [(0, 0.2, 3.0)])
     found = plot.find([whole, single], "tuning", "tuning.csv", ["typical", "slow_hot"])
     assert [(where, path) for where, path, _ in found] == [("typical", first), ("slow_hot", other)]
-    assert found[0][2].startswith("signoff run skirttrim, typical")
-    assert found[1][2].startswith("signoff sim skirttrim tuning, slow_hot")
+    assert found[0][2].startswith("signoff run signoff/skirttrim.toml, typical")
+    assert found[1][2].startswith("signoff sim signoff/skirttrim.toml tuning --corner slow_hot, 20")
     with pytest.raises(plot.PlotError):
         plot.find([whole, single], "tuning", "tuning.csv", ["typical", "fast_cold"])
     with pytest.raises(plot.PlotError):
         plot.find([whole], "k0", "k0_sweep.csv")
 
 
+def test_sim_run_names_its_command_and_code():
+    name = plot.run_name(pathlib.Path("skirttrim.sim.chain"), "slow_hot_code_63")
+    assert name == "signoff sim signoff/skirttrim.toml chain --corner slow_hot, code 63"
+    assert plot.run_name(pathlib.Path("skirttrim"), "typical_code_0") == "signoff run signoff/skirttrim.toml, typical, code 0"
+
+
 def test_corner_folder_reads_as_text():
     assert plot.label("typical_code_63") == "typical, code 63"
     assert plot.label("slow_hot") == "slow_hot"
+
+
+def test_phase_noise_plot_is_made_once_the_model_writes_its_curve(tmp_path):
+    run = tmp_path / "skirttrim.sim.model"
+    with pytest.raises(plot.PlotError):
+        plot.phase_noise([run], tmp_path / "phase_noise.png", plot.ESTIMATE)
+    curve = run / "spec/model/typical/pn_curve.csv"
+    curve.parent.mkdir(parents=True)
+    curve.write_text("offset_hz,total_dbc,fm_dbc,fixed_dbc\n1e4,-70,-75,-71.7\n1e5,-95,-105,-95.4\n1e6,-118,-130,-118.3\n")
+    names = plot.phase_noise([run], tmp_path / "phase_noise.png", plot.ESTIMATE)
+    assert names[0].startswith("signoff sim signoff/skirttrim.toml model --corner typical")
+    assert (tmp_path / "phase_noise.png").stat().st_size > 1000

@@ -118,6 +118,16 @@ corner), `make bank` (writes the bank netlist again), `make plot` (the layout pi
 and `make crossings` (the crossed corners, outside CI, recorded in doc/crossings.rst). The block
 testbenches in `benches/blocks/` are plain ngspice decks for designing one block at a time.
 
+The trim logic goes through the kit's stock OpenROAD flow on ihp-sg13g2 in the trimflow bench
+(`signoff sim signoff/skirttrim.toml trimflow --corner typical`, about 4 CPU-minutes). Its configuration and
+constraints are in `flow/trim_search/`, and it prints the worst setup and hold slack over the slow and fast
+corners and the detailed router's violations.
+
+The datasheet's plots in `doc/` come from the run folders of `signoff run` or `signoff sim`
+(`make datasheet-plots`, or `make datasheet-plots RUNS="folder ..."`, where the first folder wins for each
+corner). Because every `signoff sim` of a bench empties its folder, a run meant for a plot is copied out
+first. `doc/datasheet_plots.txt` names the run behind each plot.
+
 ## Documents
 
 - doc/design_review.rst: the cases raised against the plan and what covers each.
