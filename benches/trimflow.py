@@ -11,9 +11,10 @@ sys.path.insert(0, str(ROOT))
 from skirttrim import flowreport  # noqa: E402
 
 DESIGN = ROOT / "flow/trim_search"
+# Liberty and wiring RC factor of each corner
 CORNERS = {
-    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
-    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", 1.11),
+    "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", 0.89),
 }
 
 
@@ -55,14 +56,15 @@ def main():
     reports = work / "reports/ihp-sg13g2/trim_search/base"
     logs = work / "logs/ihp-sg13g2/trim_search/base"
 
-    # One corner a session, because a clock's latency mixes corners when both are loaded.
+    # Each corner is timed in a session of its own, with only its Liberty loaded.
     setup, hold = {}, {}
-    libraries = flow_home / "platforms/ihp-sg13g2/lib"
-    for corner, library in CORNERS.items():
+    platform = flow_home / "platforms/ihp-sg13g2"
+    for corner, (library, rc_factor) in CORNERS.items():
         log = folder / f"timing_{corner}.log"
         run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(DESIGN / "report.tcl")], log,
-            dict(env, LIB_FILES=str(libraries / library), RESULTS_DIR=str(results),
-                 SDC_FILE=str(DESIGN / "constraint.sdc"), REPORT_PREFIX=str(folder / f"timing_{corner}")))
+            dict(env, LIB_FILES=str(platform / "lib" / library), RCX_RULES=str(platform / "rcx_patterns.rules"),
+                 RC_FACTOR=str(rc_factor), RESULTS_DIR=str(results), SDC_FILE=str(DESIGN / "constraint.sdc"),
+                 REPORT_PREFIX=str(folder / f"timing_{corner}")))
         text = flowreport.read_text(log)
         findings = flowreport.setup_findings(text)
         if findings:

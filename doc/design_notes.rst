@@ -479,5 +479,7 @@ trial netlist run through the stock flow the reset's paths into the div_clk regi
 slow corner. trim_search releases its reset into div_clk through a two-flop synchroniser of its own, so
 rst_n got a false path to div_clk. The count that returns to clk_ref is held still for at least two
 reference cycles before it is read, so that way is bound by one reference period (31.25 ns). On
-trim_search itself the flow then read a worst setup slack of 0.2456 ns (slow corner, div_clk), a worst
-hold slack of 0.0684 ns (fast corner) and no violation after detailed routing, in 222 s of CPU time.
+trim_search itself the trimflow bench then read a worst setup slack of 0.2179 ns (slow corner, in the
+div_clk counter, wiring RC 11% above nominal), a worst hold slack of 0.0682 ns (fast corner, 11% below) and
+no violation after detailed routing. At nominal RC the same layout read 0.2456 and 0.0684 ns. The flow
+took 200 to 231 s of CPU time over three runs, most of it in the detailed router.

@@ -2,7 +2,14 @@
 foreach lib $::env(LIB_FILES) { read_liberty $lib }
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_sdc $::env(SDC_FILE)
-read_spef $::env(RESULTS_DIR)/6_final.spef
+
+# The platform has one set of extraction rules, at nominal RC. Each corner scales the extracted wiring
+# by RC_FACTOR (max RC at slow, min RC at fast), because sign-off's RC corners sit about 11% from nominal.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+adjust_rc -res_factor $::env(RC_FACTOR) -cc_factor $::env(RC_FACTOR) -gndc_factor $::env(RC_FACTOR)
+write_spef $::env(REPORT_PREFIX).spef
+read_spef $::env(REPORT_PREFIX).spef
 set_propagated_clock [all_clocks]
 
 # Unclocked registers or unconstrained endpoints would leave a slack that covers too little.
