@@ -18,7 +18,10 @@ from skirttrim import measure  # noqa: E402
 
 SOURCE = "transistor run, extracted core with schematic bias, follower, buffer and divider"
 ESTIMATE = "estimate from .noise, tank Q, amplitude and Leeson's equation, fitted to transistor runs"
+# the band's middle and both extremes, K0's largest corner, and the slowest start-up
 TUNING_CORNERS = ["typical", "slow_hot", "fast_cold"]
+K0_CORNERS = ["typical", "fast_cold"]
+STARTUP_CORNERS = ["typical_code_0", "typical_code_63", "slow_hot_code_0", "slow_hot_code_63"]
 TARGET_MHZ = 2440
 SIZE = (6.4, 4.0)
 
@@ -127,7 +130,7 @@ def tuning_range(folders, path, source):
 def k0_sweep(folders, path, source):
     figure, (axes, slope_axes) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], SIZE[1] * 1.4))
     names = []
-    for where, data, name in find(folders, "k0", "k0_sweep.csv"):
+    for where, data, name in find(folders, "k0", "k0_sweep.csv", K0_CORNERS):
         sweep = read_csv(data, ["code", "vtune_v", "f_hz"])
         slopes = read_csv(data.parent / "k0_slopes.csv", ["code", "vtune_v", "k0_hz_per_v"])
         names.append(name)
@@ -162,7 +165,7 @@ def startup_envelope(folders, path, source):
     figure, axes = plt.subplots(figsize=SIZE)
     names = []
     colours = {}
-    for where, data, name in find(folders, "chain", "chain.txt"):
+    for where, data, name in find(folders, "chain", "chain.txt", STARTUP_CORNERS):
         wave = measure.read_wrdata(data, ["tank"])
         try:
             middle, swing = measure.cycle_amplitudes(wave["time"], wave["tank"])
