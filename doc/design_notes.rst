@@ -506,3 +506,16 @@ The CI tuning run of commit c6a050c shows the same on the transistors (code 20 a
 that run the model's largest error was 0.25% (code 0, 0.2 V). The overlap rows still hold, since adjacent
 ranges overlap either way, but a binary search on such a bank can keep a code farther from the target than
 a neighbour two codes away, which is part of what the drift margins carry.
+
+Reset timed against the divided clock
+-------------------------------------
+The first constraints for the trim logic bound every path from the clk_ref domain into div_clk by one
+div_clk period (2.6 ns). The input delay of rst_n (6 ns against clk_ref) counted into that bound, so on a
+trial netlist run through the stock flow the reset's paths into the div_clk registers read -3.9 ns at the
+slow corner. trim_search releases its reset into div_clk through a two-flop synchroniser of its own, so
+rst_n got a false path to div_clk. The count that returns to clk_ref is held still for at least two
+reference cycles before it is read, so that way is bound by one reference period (31.25 ns). On
+trim_search itself the trimflow bench then read a worst setup slack of 0.2179 ns (slow corner, in the
+div_clk counter, wiring RC 11% above nominal), a worst hold slack of 0.0682 ns (fast corner, 11% below) and
+no violation after detailed routing. At nominal RC the same layout read 0.2456 and 0.0684 ns. The flow
+took 200 to 231 s of CPU time over three runs, most of it in the detailed router.
