@@ -115,10 +115,11 @@ loaded Q, and a .noise run of the enabled macro for the noise current into the t
 tank loss's own 4kT/Rp) and for S_v, the noise of the varactor pair's common-mode gate-to-channel voltage.
 fc is the larger 1/f corner of the gain and tail devices at their operating point. K0 is the model's own
 slope. The tuning penalty compares the estimate at 100 kHz with that of the same tank with the varactor,
-its feed and its bias replaced by a cap_cmim of equal capacitance, with that tank's own amplitude, loss and
-noise.
+its feed and its bias replaced by a cap_cmim of equal capacitance, at the same tone. That tank's loss, loaded
+Q and noise come from its own AC and .noise runs, and its amplitude is the varactor tank's scaled by the
+ratio of their loss resistances, because the tails set the current into the tank.
 
-.. image:: datasheet_phase_noise.png
+.. image:: phase_noise.png
    :width: 70%
 
 Trim procedure
@@ -137,8 +138,8 @@ power-up. The steps are:
    its operating point while en is low, as 0 us at every sign-off corner, because the filter is already
    charged when en rises. A search whose tune_ready never comes ends with error and done after 2^15
    reference cycles (1.02 ms).
-5. trim_search takes eight windows of 16 settling and 256 counting reference cycles each, about 70 us, and
-   raises done. If error is high, the divided clock was dead or tune_ready timed out, and the part fails.
+5. trim_search takes seven windows (six bits and the code above) of 16 settling and 256 counting
+   reference cycles each, about 60 us, and raises done. If error is high, the divided clock was dead or tune_ready timed out, and the part fails.
 6. Read code and store it. At every later power-up, code_in carries the stored code, and code follows it
    until the next start.
 
@@ -180,15 +181,15 @@ Curves
 
 Frequency against code at both ends of the tuning range, at three corners:
 
-.. image:: datasheet_frequency_code.png
+.. image:: tuning_range.png
    :width: 70%
 
 Frequency against vtune at codes 0 and 63, with K0:
 
-.. image:: datasheet_frequency_vtune.png
+.. image:: k0_sweep.png
    :width: 70%
 
 Start-up envelope from enable:
 
-.. image:: datasheet_startup.png
+.. image:: startup_envelope.png
    :width: 70%
