@@ -519,3 +519,14 @@ trim_search itself the trimflow bench then read a worst setup slack of 0.2179 ns
 div_clk counter, wiring RC 11% above nominal), a worst hold slack of 0.0682 ns (fast corner, 11% below) and
 no violation after detailed routing. At nominal RC the same layout read 0.2456 and 0.0684 ns. The flow
 took 200 to 231 s of CPU time over three runs, most of it in the detailed router.
+
+Flicker corner above the plan's budget
+--------------------------------------
+The plan's noise budget took a 1/f corner of 300 kHz. The model bench reads the gain device's drain-current
+noise at its operating point, and its corner is 5.2 to 5.5 MHz (the tail device's 1.8 to 2.1 MHz), because
+the gain devices are 0.13 um long for their gm. With fc at 5.2 MHz the factor (1 + fc/fm) is 6.2 at 1 MHz,
+7.9 dB where the plan had 1.1 dB. The estimate still meets -108 dBc/Hz at every corner because the settled
+amplitude is larger than planned (1.04 V differential peak at slow_hot against 0.8 V) and F is lower (3.4
+against 4). The model bench at slow_hot (commit 0280ae9) printed a thermal term of -113.1 dBc/Hz at 1 MHz
+and an FM term of -129.4 dBc/Hz. A longer gain device would lower the corner but cost gm, and the loop
+gain at slow_hot, code 63 has no room left (1.51 against 1.5), so this stays as it is.
