@@ -101,15 +101,32 @@ Each row is the specification's limit, the value at the typical corner and the w
 and the codes the row judges, with the corner and code where it was read. The last column says whether
 the figure comes from the transistors (the extracted core with schematic blocks around it), from the model
 or from the logic. Every phase-noise figure is an estimate built from .noise, tank Q, amplitude and
-Leeson's equation. The stretch rows are goals and gate nothing.
+Leeson's equation. The stretch rows are goals and gate nothing. The table is written by
+scripts/write_results.py from the values of the CI run of commit c2a7d12 (a clean clone, `signoff run
+signoff/skirttrim.toml`), which ended with SIGNOFF PASS.
 
 .. include:: results_table.rst
 
-Phase-noise estimate
---------------------
+Model
+-----
 
-The estimate is L(fm) = 10 log10[(2FkT/P)(f0/(2 QL fm))^2 (1 + fc/fm) + S_v K0^2/(2 fm^2)]. At each corner
-the model bench finds every code and tuning voltage that puts the tone at 2.40, 2.44 and 2.48 GHz, runs a
+The model (skirttrim/model.py) takes its parts from block runs of the same netlists at each corner, which
+the model bench makes. Every code's tank capacitance comes from an AC run of the disabled macro with the
+coil's own admittance taken out, because the drawn bank's bits do not add. The coil's inductance and
+self-capacitance come from an AC run of the coil alone. The varactor's C-V comes from AC runs with its gate
+bias forced, and is averaged over the swing that the settled tone puts across it (the charge's fundamental,
+which weighs C(V + A sin t) by cos^2 t). The oscillating pair shifts the tone from the passive tank's
+resonance, and the model takes it as a shunt inductance and capacitance fitted on four settled tones (codes
+8, 24, 40 and 56 at 0.6 V). The frequency is then checked against the transistors at codes 0, 31 and 63 at
+both ends of the tuning range and at every point the phase noise is judged at, none of which it was fitted
+on. The trim bench's frequency tables in tests/cases/trim_tables are written from the model by
+scripts/write_trim_tables.py.
+
+The phase-noise estimate is
+
+    L(fm) = 10 log10[(2FkT/P)(f0/(2 QL fm))^2 (1 + fc/fm) + S_v K0^2/(2 fm^2)]
+
+At each corner the model bench finds every code and tuning voltage that puts the tone at 2.40, 2.44 and 2.48 GHz, runs a
 settled transient there for the amplitude, an AC run of the disabled tank for its loss resistance Rp and
 loaded Q, and a .noise run of the enabled macro for the noise current into the tank (F is that over the
 tank loss's own 4kT/Rp) and for S_v, the noise of the varactor pair's common-mode gate-to-channel voltage.
@@ -118,6 +135,89 @@ slope. The tuning penalty compares the estimate at 100 kHz with that of the same
 its feed and its bias replaced by a cap_cmim of equal capacitance, at the same tone. That tank's loss, loaded
 Q and noise come from its own AC and .noise runs, and its amplitude is the varactor tank's scaled by the
 ratio of their loss resistances, because the tails set the current into the tank.
+
+At the worst point of each corner that run printed the terms below (model, from block runs of the
+extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - plan
+   * - point (code, vtune)
+     - 30, 0.739 V
+     - 22, 0.991 V
+     - 19, 0.662 V
+     - 35, 0.742 V
+     -
+   * - loss resistance Rp
+     - 931 ohm
+     - 932 ohm
+     - 920 ohm
+     - 961 ohm
+     - 920 ohm
+   * - loaded Q
+     - 10.32
+     - 10.35
+     - 10.23
+     - 10.50
+     - 10
+   * - amplitude, differential peak
+     - 1.102 V
+     - 1.071 V
+     - 1.039 V
+     - 1.172 V
+     - 0.8 V
+   * - noise factor F
+     - 3.51
+     - 3.83
+     - 3.36
+     - 3.75
+     - 4
+   * - 1/f corner fc
+     - 5.48 MHz
+     - 5.93 MHz
+     - 5.25 MHz
+     - 5.87 MHz
+     - 300 kHz
+   * - K0
+     - 35.6 MHz/V
+     - 24.1 MHz/V
+     - 39.0 MHz/V
+     - 33.4 MHz/V
+     - 48 MHz/V
+   * - S_v/(4kT) at 100 kHz
+     - 8.54 kohm
+     - 8.70 kohm
+     - 8.73 kohm
+     - 8.55 kohm
+     - 10 kohm
+   * - thermal and flicker term at 1 MHz
+     - -114.09 dBc/Hz
+     - -114.28 dBc/Hz
+     - -113.12 dBc/Hz
+     - -115.04 dBc/Hz
+     - -117.3 dBc/Hz
+   * - FM term at 1 MHz
+     - -131.36 dBc/Hz
+     - -135.50 dBc/Hz
+     - -129.42 dBc/Hz
+     - -133.40 dBc/Hz
+     - -127.2 dBc/Hz
+   * - estimate at 1 MHz
+     - -114.01 dBc/Hz
+     - -114.25 dBc/Hz
+     - -113.02 dBc/Hz
+     - -114.98 dBc/Hz
+     - -116.9 dBc/Hz
+
+The 1/f corner of the 0.13 um gain devices is far above the plan's, and the larger settled amplitude
+makes up for it. The estimate against offset at each corner's worst point, with the FM term and the
+fixed-capacitor tank drawn apart:
 
 .. image:: phase_noise.png
    :width: 70%
@@ -139,7 +239,8 @@ power-up. The steps are:
    charged when en rises. A search whose tune_ready never comes ends with error and done after 2^15
    reference cycles (1.02 ms).
 5. trim_search takes seven windows (six bits and the code above) of 16 settling and 256 counting
-   reference cycles each, about 60 us, and raises done. If error is high, the divided clock was dead or tune_ready timed out, and the part fails.
+   reference cycles each, about 60 us, and raises done. If error is high, the divided clock was dead or
+   tune_ready timed out, and the part fails.
 6. Read code and store it. At every later power-up, code_in carries the stored code, and code follows it
    until the next start.
 
@@ -178,6 +279,10 @@ Errors before and after trim
 
 Curves
 ------
+
+These come from the same CI run of commit c2a7d12, by scripts/plot_datasheet.py, which names each plot's
+runs in doc/datasheet_plots.txt. They are transistor runs of the extracted core with the schematic blocks
+around it.
 
 Frequency against code at both ends of the tuning range, at three corners:
 

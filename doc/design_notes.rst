@@ -523,7 +523,7 @@ took 200 to 231 s of CPU time over three runs, most of it in the detailed router
 Flicker corner above the plan's budget
 --------------------------------------
 The plan's noise budget took a 1/f corner of 300 kHz. The model bench reads the gain device's drain-current
-noise at its operating point, and its corner is 5.2 to 5.5 MHz (the tail device's 1.8 to 2.1 MHz), because
+noise at its operating point, and its corner is 5.2 to 5.9 MHz (the tail device's 1.8 to 2.1 MHz), because
 the gain devices are 0.13 um long for their gm. With fc at 5.2 MHz the factor (1 + fc/fm) is 6.2 at 1 MHz,
 7.9 dB where the plan had 1.1 dB. The estimate still meets -108 dBc/Hz at every corner because the settled
 amplitude is larger than planned (1.04 V differential peak at slow_hot against 0.8 V) and F is lower (3.4

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from skirttrim import measure  # noqa: E402
 
 SOURCE = "transistor run, extracted core with schematic bias, follower, buffer and divider"
-ESTIMATE = "estimate from .noise, tank Q, amplitude and Leeson's equation, fitted to transistor runs"
+ESTIMATE = "estimate from .noise, tank Q, amplitude and Leeson's equation, from block runs of the extracted core"
 # the band's middle and both extremes, K0's largest corner, and the slowest start-up
 TUNING_CORNERS = ["typical", "slow_hot", "fast_cold"]
 K0_CORNERS = ["typical", "fast_cold"]
@@ -194,7 +194,7 @@ def phase_noise(folders, path, source):
         colour = axes.plot([], [])[0].get_color()
         axes.semilogx(curve["offset_hz"], curve["total_dbc"], "-", color=colour, label=f"{where}, total")
         axes.semilogx(curve["offset_hz"], curve["fm_dbc"], "--", color=colour, label=f"{where}, tuning path (FM)")
-        axes.semilogx(curve["offset_hz"], curve["fixed_dbc"], ":", color=colour, label=f"{where}, without FM")
+        axes.semilogx(curve["offset_hz"], curve["fixed_dbc"], ":", color=colour, label=f"{where}, fixed-capacitor tank")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.legend(fontsize=7)
