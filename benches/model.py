@@ -42,11 +42,8 @@ def set_code(code):
     return [f"alter Vcode{bit} dc = {supply * ((code >> bit) & 1):g}" for bit in range(6)]
 
 
-def head(title, header, netlist, options=None):
-    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT / 'circuits/skirttrim.spice'}"]
-    if options:
-        lines.append(f".options {options}")
-    return lines
+def head(title, header, netlist):
+    return [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT / 'circuits/skirttrim.spice'}"]
 
 
 def control(body):

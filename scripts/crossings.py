@@ -1,7 +1,6 @@
 """Runs the block benches and the macro benches at the crossed corners and writes their figures."""
 import argparse
 import concurrent.futures
-import os
 import pathlib
 import re
 import subprocess

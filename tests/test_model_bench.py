@@ -1,0 +1,103 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from skirttrim.measure import MeasureError
+from skirttrim.spicerun import SimulationError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+BENCH = load_bench()
+
+
+def write_impedance(path, frequency, impedance):
+    rows = [" frequency zr zi"] + [f" {f:.10e} {z.real:.10e} {z.imag:.10e}" for f, z in zip(frequency, impedance)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def band():
+    start, stop, points = BENCH.AC_BAND
+    return np.linspace(start, stop, points)
+
+
+def test_coil_parts_of_a_known_coil(tmp_path):
+    frequency = band()
+    omega = 2 * np.pi * frequency
+    write_impedance(tmp_path / "coil.txt", frequency, 1 / (1 / (1j * omega * 6e-9) + 1j * omega * 15e-15))
+    inductance, capacitance = BENCH.coil_parts(tmp_path / "coil.txt")
+    assert inductance == pytest.approx(6e-9, rel=1e-6)
+    assert capacitance == pytest.approx(15e-15, rel=1e-4)
+
+
+def test_capacitance_without_the_coil(tmp_path):
+    frequency = band()
+    omega = 2 * np.pi * frequency
+    coil = 1 / (1j * omega * 6e-9)
+    write_impedance(tmp_path / "coil.txt", frequency, 1 / coil)
+    write_impedance(tmp_path / "tank.txt", frequency, 1 / (coil + 1j * omega * 700e-15 + 1e-3))
+    assert BENCH.capacitance_at(tmp_path / "tank.txt", tmp_path / "coil.txt") == pytest.approx(700e-15, rel=1e-6)
+    resonance = 1 / (2 * np.pi * np.sqrt(6e-9 * 700e-15))
+    assert BENCH.passive_resonance(tmp_path / "tank.txt") == pytest.approx(resonance, rel=2e-3)
+
+
+def test_a_short_ac_record_fails(tmp_path):
+    frequency = band()[:5]
+    write_impedance(tmp_path / "coil.txt", frequency, 1j * 2 * np.pi * frequency * 6e-9)
+    with pytest.raises(MeasureError):
+        BENCH.coil_parts(tmp_path / "coil.txt")
+
+
+def test_cmim_side_from_two_references():
+    area, perimeter = 1.5e-3, 40e-12
+
+    def capacitance(side):
+        return area * side ** 2 + perimeter * 4 * side
+
+    references = [(side, capacitance(side)) for side in (10e-6, 20e-6)]
+    assert BENCH.cmim_side(capacitance(4.2e-6), references) == pytest.approx(4.2e-6, rel=1e-6)
+
+
+def test_without_varactor_drops_every_element_on_its_nets(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("\n".join([
+        ".subckt core tank_p tank_n vtune ivar vdd vss",
+        "XM16 xvaractor.channel xvaractor.gate_p xvaractor.channel vss sg13_lv_nmos w=12u l=0.5u ng=6",
+        "XM17 xvaractor.channel xvaractor.gate_n xvaractor.channel vss sg13_lv_nmos w=12u l=0.5u ng=6",
+        "XR29 xvaractor.channel vtune vss rppd w=1u l=5.5u",
+        "XR30 xvaractor.gate_p ivar vss rppd w=0.5u l=17.5u",
+        "XR31 ivar xvaractor.gate_n vss rppd w=0.5u l=17.5u",
+        "XC58 tank_p xvaractor.gate_p cap_cmim w=14u l=14u",
+        "XC60 tank_n xvaractor.gate_n cap_cmim w=14u l=14u",
+        "Cwire1 vss xvaractor.channel 4.2f",
+        "XM15 vdd tank_p xpair.source_p xpair.source_p sg13_lv_nmos w=308u l=0.13u ng=28",
+        ".ends core",
+    ]) + "\n")
+    kept = BENCH.without_varactor(netlist, tmp_path / "bare.spice").read_text()
+    assert "xvaractor" not in kept and "XM15" in kept and ".ends core" in kept
+
+    netlist.write_text(".subckt core tank_p tank_n\nXM15 vdd tank_p s s sg13_lv_nmos w=1u l=0.13u\n.ends core\n")
+    with pytest.raises(SimulationError):
+        BENCH.without_varactor(netlist, tmp_path / "bare.spice")
+
+
+def test_device_is_found_by_its_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        "XM13 xpair.source_p vbn vss vss sg13_lv_nmos w=275u l=0.5u ng=55",
+        "XM15 vdd tank_p xpair.source_p xpair.source_p sg13_lv_nmos w=308u l=0.13u ng=28",
+        "XMfp vdd tank_p fol_p vss sg13_lv_nmos w=10u l=0.13u ng=2",
+    ]) + "\n")
+    assert BENCH.device(netlist, "vdd", "tank_p", "source_p") == "w=308u l=0.13u ng=28"
+    assert BENCH.device(netlist, "source_p", "vbn", "vss") == "w=275u l=0.5u ng=55"
+    with pytest.raises(SimulationError):
+        BENCH.device(netlist, "vdd", "tank_n", "source_n")
