@@ -58,8 +58,10 @@ follower, buffer and divider are schematics with estimated wire loads. The model
 the model, built from block runs of those same netlists at each corner; every phase-noise figure is an
 estimate built from .noise, tank Q, amplitude and Leeson's equation. The trim rows come from the RTL in
 Icarus and from the routed netlist of the stock OpenROAD flow, which times the kit's slow and fast corners
-itself, so they sit in the typical column. Each cell is the worst over the codes a row names, at the corner
-named; a blank cell is a corner the row does not judge. The table is printed by
+itself, so they sit in the typical column. A second clean-clone CI, of commit 209bd00 (the last change to
+code; later commits touch only documents), ended the same way and printed the same value for every row.
+Each cell is the worst over the codes a row names, at the corner named; a blank cell is a corner the row
+does not judge. The table is printed by
 `python3 scripts/write_results.py build/signoff/skirttrim/spec/values.csv --run ... --markdown`.
 
 | row | figure | typical | slow_cold | slow_hot | fast_cold | limit |
@@ -146,9 +148,9 @@ CI (`.ci/run`) installs what it uses, checks the generated bank netlist against 
 extracts and matches the core (`make layout extract lvs`), runs `make test`, then `signoff run` whole on
 each configuration in `signoff/` (`core.toml`, the drawn core alone with its start-up row, and
 `skirttrim.toml`, the macro with every row), prints `signoff/pending` and last the CPU time it used.
-On this 8-core machine that run (commit c2a7d12, empty HOME) took 1531 s of wall time (25.5 minutes) and
-10044 s of user and 85 s of system time, 168.8 CPU-minutes in all, which fits the 200 CPU-minutes that a
-2-core machine's 120 minutes allow. The longest single bench run (k0 at one corner) takes about 10
+On this 8-core machine the run of commit 209bd00 (empty HOME) took 1677 s of wall time (28 minutes) and
+10722 s of user and 89 s of system time, 180.2 CPU-minutes in all (the run of c2a7d12 took 168.8), which
+fits the 200 CPU-minutes that a 2-core machine's 120 minutes allow. The longest single bench run (k0 at one corner) takes about 10
 CPU-minutes; the model bench takes 2.4 to 3.2 minutes a corner, and runs again at every corner for the
 gate-resistor fault, and the trim flow about 3.5.
 
