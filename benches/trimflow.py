@@ -56,7 +56,7 @@ def main():
     reports = work / "reports/ihp-sg13g2/trim_search/base"
     logs = work / "logs/ihp-sg13g2/trim_search/base"
 
-    # Each corner is timed in a session of its own, with only its Liberty loaded.
+    # Each corner is timed by an OpenROAD run of its own, with only its Liberty loaded.
     setup, hold = {}, {}
     platform = flow_home / "platforms/ihp-sg13g2"
     for corner, (library, rc_factor) in CORNERS.items():

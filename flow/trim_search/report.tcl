@@ -1,4 +1,4 @@
-# worst slacks of the routed trim_search, one corner a session
+# worst slacks of the routed trim_search, one corner an OpenROAD run
 foreach lib $::env(LIB_FILES) { read_liberty $lib }
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_sdc $::env(SDC_FILE)
