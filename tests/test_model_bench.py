@@ -1,5 +1,3 @@
-import importlib.util
-import pathlib
 
 import numpy as np
 import pytest
@@ -7,14 +5,11 @@ import pytest
 from skirttrim.measure import MeasureError
 from skirttrim.spicerun import SimulationError
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+import scriptload
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scriptload.load("benches/model.py")
 
 
 BENCH = load_bench()

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import pathlib
 
@@ -8,15 +7,13 @@ import pytest
 from skirttrim.measure import MeasureError, read_wrdata
 from skirttrim.noise import BOLTZMANN, density_at, equivalent_resistance, settling_time, window_mean
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+import scriptload
+
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("tuning_noise", ROOT / "benches/tuning_noise.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scriptload.load("benches/tuning_noise.py")
 
 
 # density and equivalent resistance

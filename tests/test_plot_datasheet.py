@@ -1,17 +1,13 @@
-import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+import scriptload
 
 
 def load_script():
-    spec = importlib.util.spec_from_file_location("plot_datasheet", ROOT / "scripts/plot_datasheet.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scriptload.load("scripts/plot_datasheet.py")
 
 
 plot = load_script()

@@ -1,4 +1,3 @@
-import importlib.util
 import pathlib
 
 import numpy as np
@@ -6,14 +5,13 @@ import pytest
 
 from skirttrim.measure import MeasureError
 
+import scriptload
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("stability", ROOT / "benches/stability.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scriptload.load("benches/stability.py")
 
 
 def bias_netlist():
