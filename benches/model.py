@@ -18,8 +18,11 @@ CALIBRATION_CODES = [8, 24, 40, 56]
 CHECK_CODES = [0, 31, 63]
 CHECK_ENDS = [0.2, 1.0]
 
-# C-V of the varactor pair against its gate-to-channel voltage, gates forced with the tuning at 0.6 V
+# C-V of the varactor pair against its gate-to-channel voltage, gates forced with the tuning at 0.6 V.
+# The gates sit 0.9 to 1.1 V up and swing up to 0.6 V peak (fast_cold, code 8 and below), so with vtune from 0.2 to
+# 1.0 V the averaged curve reaches from -0.7 to 1.5 V; the sweep covers -1.0 to 1.8 V in 40 mV steps.
 CV_GATE = [round(-1.0 + 0.04 * step, 4) for step in range(71)]
+# every tone of every corner (2.11 to 2.77 GHz) lies inside the AC band, 50 MHz a point
 AC_BAND = (2.0e9, 2.9e9, 19)
 
 VARACTOR = "xdut.xcore.xvaractor"
@@ -338,8 +341,9 @@ def main():
 
         k0 = tank.k0(code, vtune)
         power = model.tank_power(amplitude, 1 / conductance)
-        estimate = {label: model.leeson(offset, frequency, power, loaded_q, factor, corner, density, k0, celsius)
-                    for (label, offset), density in zip(OFFSETS.items(), density_at_offsets(gates).values())}
+        densities = density_at_offsets(gates)
+        estimate = {label: model.leeson(offset, frequency, power, loaded_q, factor, corner, densities[label], k0, celsius)
+                    for label, offset in OFFSETS.items()}
 
         # fixed-capacitor tank: the varactor, its feed and bias replaced by a cap_cmim of equal capacitance
         bare = without_varactor(netlist, point / "fixed_netlist.spice")
@@ -368,7 +372,7 @@ def main():
         estimates.append(estimate["1mhz"])
         penalties.append(penalty)
         curves.append((frequency, power, loaded_q, factor, gates, k0, fixed_power, fixed_q, fixed_factor,
-                       amplitude, conductance, density_at_offsets(gates)))
+                       amplitude, conductance, densities))
 
     worst_estimate, index = model.worst(estimates)
     worst_penalty, penalty_index = model.worst(penalties)

@@ -530,3 +530,15 @@ amplitude is larger than planned (1.04 V differential peak at slow_hot against 0
 against 4). The model bench at slow_hot (commit 0280ae9) printed a thermal term of -113.1 dBc/Hz at 1 MHz
 and an FM term of -129.4 dBc/Hz. A longer gain device would lower the corner but cost gm, and the loop
 gain at slow_hot, code 63 has no room left (1.51 against 1.5), so this stays as it is.
+
+Amplitude of the fixed-capacitor tank
+-------------------------------------
+The first model bench ran a settled transient of the fixed-capacitor tank at every judged point for its
+amplitude, which cost about 5 s a point, 10 to 16 points a corner, and ran again at every corner for the
+gate-resistor fault. The bench now scales the varactor tank's amplitude by the ratio of the two tanks' loss
+resistances, since the tails set the current into the tank. Where the swing is held by headroom instead,
+the scaled amplitude reads high, so the fixed tank's estimate reads low and the penalty high. The runs
+with the transient (signoff sim of the model bench at commits 0280ae9 and 0c926ae) read worst penalties of
+0.445, 0.412 and 0.451 dB at typical, slow_hot and fast_cold; the scaled bench in CI (commit c2a7d12) read
+0.504, 0.46 and 0.559 dB. The row keeps its margin either way, and the 0.5 dB stretch is missed at typical
+and fast_cold only with the scaled amplitude.

@@ -3,6 +3,7 @@ current_design trim_search
 
 create_clock -name clk_ref -period 31.25 [get_ports clk_ref]
 create_clock -name div_clk -period 2.6 [get_ports div_clk]
+# jitter of the divided VCO clock and of the tester's reference, with room for the tree's skew estimate
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -16,6 +17,8 @@ set_timing_derate -late 1.05 -net_delay
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
+# The tester's inputs and the outputs it reads are timed against clk_ref with a fifth of its period each
+# way, 6 ns, as a block at the edge of the macro would see them.
 set inputs [all_inputs -no_clocks]
 set_input_delay -clock clk_ref -max 6.0 $inputs
 set_input_delay -clock clk_ref -min 0.5 $inputs
