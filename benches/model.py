@@ -19,8 +19,9 @@ CHECK_CODES = [0, 31, 63]
 CHECK_ENDS = [0.2, 1.0]
 
 # C-V of the varactor pair against its gate-to-channel voltage, gates forced with the tuning at 0.6 V.
-# The gates sit 0.9 to 1.1 V up and swing up to 0.6 V peak (fast_cold, code 8 and below), so with vtune from 0.2 to
-# 1.0 V the averaged curve reaches from -0.7 to 1.5 V; the sweep covers -1.0 to 1.8 V in 40 mV steps.
+# The gates sit 0.9 to 1.1 V up and swing up to 0.6 V peak (fast_cold, code 8 and below), so with vtune
+# from 0.2 to 1.0 V the averaged curve reaches from -0.7 to 1.5 V; the sweep covers -1.0 to 1.8 V in 40 mV
+# steps.
 CV_GATE = [round(-1.0 + 0.04 * step, 4) for step in range(71)]
 # every tone of every corner (2.11 to 2.77 GHz) lies inside the AC band, 50 MHz a point
 AC_BAND = (2.0e9, 2.9e9, 19)
