@@ -58,8 +58,9 @@ follower, buffer and divider are schematics with estimated wire loads. The model
 the model, built from block runs of those same netlists at each corner; every phase-noise figure is an
 estimate built from .noise, tank Q, amplitude and Leeson's equation. The trim rows come from the RTL in
 Icarus and from the routed netlist of the stock OpenROAD flow, which times the kit's slow and fast corners
-itself, so they sit in the typical column. A second clean-clone CI, of commit 209bd00 (the last change to
-code; later commits touch only documents), ended the same way and printed the same value for every row.
+itself, so they sit in the typical column. Two later clean-clone CI runs, of commits 209bd00 and 3bb7157
+(the last change to code and comments; later commits touch only documents), ended the same way and printed
+the same value for every row.
 Each cell is the worst over the codes a row names, at the corner named; a blank cell is a corner the row
 does not judge. The table is printed by
 `python3 scripts/write_results.py build/signoff/skirttrim/spec/values.csv --run ... --markdown`.
@@ -148,9 +149,9 @@ CI (`.ci/run`) installs what it uses, checks the generated bank netlist against 
 extracts and matches the core (`make layout extract lvs`), runs `make test`, then `signoff run` whole on
 each configuration in `signoff/` (`core.toml`, the drawn core alone with its start-up row, and
 `skirttrim.toml`, the macro with every row), prints `signoff/pending` and last the CPU time it used.
-On this 8-core machine the run of commit 209bd00 (empty HOME) took 1677 s of wall time (28 minutes) and
-10722 s of user and 89 s of system time, 180.2 CPU-minutes in all (the run of c2a7d12 took 168.8), which
-fits the 200 CPU-minutes that a 2-core machine's 120 minutes allow. The longest single bench run (k0 at one corner) takes about 10
+On this 8-core machine the run of commit 3bb7157 (empty HOME) took 1639 s of wall time (27 minutes) and
+10514 s of user and 90 s of system time, 176.7 CPU-minutes in all (the runs of c2a7d12 and 209bd00 took
+168.8 and 180.2), which fits the 200 CPU-minutes that a 2-core machine's 120 minutes allow. The longest single bench run (k0 at one corner) takes about 10
 CPU-minutes; the model bench takes 2.4 to 3.2 minutes a corner, and runs again at every corner for the
 gate-resistor fault, and the trim flow about 3.5.
 
