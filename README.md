@@ -59,8 +59,9 @@ the model, built from block runs of those same netlists at each corner; every ph
 estimate built from .noise, tank Q, amplitude and Leeson's equation. The trim rows come from the RTL in
 Icarus and from the routed netlist of the stock OpenROAD flow, which times the kit's slow and fast corners
 itself, so they sit in the typical column. Two later clean-clone CI runs, of commits 209bd00 and 3bb7157
-(the last change to code and comments; later commits touch only documents), ended the same way and printed
-the same value for every row.
+(the last change to code and comments; later commits touch only documents), ended the same way. The first
+printed the same value for every row; the second differed in the last digit of two (start-up at typical
+35.67 ns, tail margin 288.0 mV).
 Each cell is the worst over the codes a row names, at the corner named; a blank cell is a corner the row
 does not judge. The table is printed by
 `python3 scripts/write_results.py build/signoff/skirttrim/spec/values.csv --run ... --markdown`.
