@@ -163,7 +163,9 @@ def noise_deck(header, netlist, code, vtune, frequency, fixed=None):
     ]
     if not fixed:
         body += [f"noise v(gate_mean,{VARACTOR}.channel) Vtune dec 10 10k 10meg", "setplot previous",
-                 "wrdata gates_noise.txt onoise_spectrum", "destroy all"]
+                 "wrdata gates_noise.txt onoise_spectrum", "destroy all",
+                 "noise v(xdut.vbn) Vtune dec 10 10k 10meg", "setplot previous",
+                 "wrdata line_noise.txt onoise_spectrum", "destroy all"]
     body += [f"noise v(xdut.tank_p,xdut.tank_n) Itest lin 3 {frequency - 1e6:.9g} {frequency + 1e6:.9g}",
              "setplot previous", "wrdata tank_noise.txt inoise_spectrum"]
     return "\n".join(lines + control(body)) + "\n"
@@ -178,11 +180,17 @@ def loss_deck(header, netlist, code, vtune, fixed=None):
     return "\n".join(lines + control(set_code(code) + tank_ac("loss.txt"))) + "\n"
 
 
-def loss_at(path, frequency):
-    """Loss conductance and loaded Q, QL = f/(2G) dB/df, of the disabled tank at the tone."""
+def loss_at(path, frequency, tank=None):
+    """Loss conductance and loaded Q, QL = f/(2G) dB/df, of the disabled tank at the tone.
+
+    The oscillating pair's fitted shunt inductance and capacitance belong to the tank that rings, so
+    their susceptance slope, 2 pi C + 1/(2 pi f^2 L), is added to the disabled tank's.
+    """
     frequencies, admittance = read_admittance(path)
     conductance = float(np.interp(frequency, frequencies, admittance.real))
     slope = float(np.interp(frequency, frequencies, np.gradient(admittance.imag, frequencies)))
+    if tank is not None:
+        slope += 2 * np.pi * tank.pair_capacitance + 1 / (2 * np.pi * frequency ** 2 * tank.pair_inductance)
     if conductance <= 0 or slope <= 0:
         raise measure.MeasureError(f"{path}: loss {conductance:g} S and slope {slope:g} S/Hz must be positive")
     return conductance, frequency / (2 * conductance) * slope
@@ -228,8 +236,10 @@ def flicker_deck(header, netlist, operating):
         f"XMtail tail_drain tail_gate 0 0 sg13_lv_nmos {tail}",
         "Htail tail_out 0 Vtail_sense 1",
         ".control", "set wr_singlescale", "set wr_vecnames",
-        "noise v(gain_out) Vgain_gate dec 10 1k 10g", "setplot previous", "wrdata gain_noise.txt onoise_spectrum",
-        "noise v(tail_out) Vtail_gate dec 10 1k 10g", "setplot previous", "wrdata tail_noise.txt onoise_spectrum",
+        "noise v(gain_out) Vgain_gate dec 10 1k 10g", "setplot previous",
+        "wrdata gain_noise.txt onoise_spectrum inoise_spectrum",
+        "noise v(tail_out) Vtail_gate dec 10 1k 10g", "setplot previous",
+        "wrdata tail_noise.txt onoise_spectrum inoise_spectrum",
         "quit", ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -317,8 +327,8 @@ def main():
         print(f"check code {code} at {vtune:g} V: transistors {frequency / 1e6:.2f} MHz, "
               f"model {tank.frequency(code, vtune) / 1e6:.2f} MHz")
 
-    gain_density = tail_density = None
-    estimates, penalties, curves = [], [], []
+    corner = device_densities = None
+    points = []
     for number, (target, code, vtune) in enumerate(judged):
         point = folder / f"point{number}"
         (frequency, amplitude, _), = tones(point / "tone", header, netlist, [code], [round(vtune, 4)]).values()
@@ -326,25 +336,17 @@ def main():
         where.append((code, round(vtune, 4)))
 
         spicerun.run(point / "loss", loss_deck(header, netlist, code, vtune), name="loss")
-        conductance, loaded_q = loss_at(point / "loss" / "loss.txt", frequency)
+        conductance, loaded_q = loss_at(point / "loss" / "loss.txt", frequency, tank)
         spicerun.run(point / "noise", noise_deck(header, netlist, code, vtune, frequency), name="noise")
         into_tank = measure.read_wrdata(point / "noise" / "tank_noise.txt", ["inoise_spectrum"], scale="frequency")
         factor = model.noise_factor(float(np.mean(into_tank["inoise_spectrum"])) ** 2, conductance, celsius)
         gates = measure.read_wrdata(point / "noise" / "gates_noise.txt", ["onoise_spectrum"], scale="frequency")
-        if gain_density is None:
+        line = measure.read_wrdata(point / "noise" / "line_noise.txt", ["onoise_spectrum"], scale="frequency")
+        if corner is None:
             spicerun.run(folder / "flicker", flicker_deck(header, netlist, operating_point(point / "noise" / "noise.log")),
                          name="flicker")
-            gain_density = measure.read_wrdata(folder / "flicker" / "gain_noise.txt", ["onoise_spectrum"], scale="frequency")
-            tail_density = measure.read_wrdata(folder / "flicker" / "tail_noise.txt", ["onoise_spectrum"], scale="frequency")
-            corner = max(model.flicker_corner(spectrum["frequency"], spectrum["onoise_spectrum"] ** 2)
-                         for spectrum in (gain_density, tail_density))
+            corner, device_densities = device_noise(folder / "flicker")
             print(f"flicker_corner_khz = {corner / 1e3:.1f}")
-
-        k0 = tank.k0(code, vtune)
-        power = model.tank_power(amplitude, 1 / conductance)
-        densities = density_at_offsets(gates)
-        estimate = {label: model.leeson(offset, frequency, power, loaded_q, factor, corner, densities[label], k0, celsius)
-                    for label, offset in OFFSETS.items()}
 
         # fixed-capacitor tank: the varactor, its feed and bias replaced by a cap_cmim of equal capacitance
         bare = without_varactor(netlist, point / "fixed_netlist.spice")
@@ -353,54 +355,172 @@ def main():
         side = cmim_side(tank.capacitance(code, vtune) - removed, cmim)
         fixed = f"XCfixed xdut.tank_p xdut.tank_n cap_cmim w={side * 1e6:.4f}u l={side * 1e6:.4f}u"
         spicerun.run(point / "fixed_loss", loss_deck(header, bare, code, vtune, fixed), name="loss")
-        fixed_conductance, fixed_q = loss_at(point / "fixed_loss" / "loss.txt", frequency)
+        fixed_conductance, fixed_q = loss_at(point / "fixed_loss" / "loss.txt", frequency, tank)
         fixed_amplitude = model.current_limited_amplitude(amplitude, 1 / conductance, 1 / fixed_conductance)
         shift = passive_resonance(point / "fixed_loss" / "loss.txt") - passive_resonance(point / "loss" / "loss.txt")
         spicerun.run(point / "fixed_noise", noise_deck(header, bare, code, vtune, frequency, fixed), name="noise")
         fixed_noise = measure.read_wrdata(point / "fixed_noise" / "tank_noise.txt", ["inoise_spectrum"], scale="frequency")
         fixed_factor = model.noise_factor(float(np.mean(fixed_noise["inoise_spectrum"])) ** 2, fixed_conductance, celsius)
-        fixed_power = model.tank_power(fixed_amplitude, 1 / fixed_conductance)
-        fixed_estimate = model.dbc(model.thermal_term(OFFSETS["100k"], frequency, fixed_power, fixed_q,
-                                                      fixed_factor, corner, celsius))
-        penalty = estimate["100k"] - fixed_estimate
 
-        print(f"point {target / 1e6:.0f} MHz: code {code}, vtune {vtune:.3f} V, {frequency / 1e6:.2f} MHz, "
-              f"A {amplitude:.3f} V, Rp {1 / conductance:.0f} ohm, QL {loaded_q:.2f}, F {factor:.2f}, "
-              f"K0 {k0 / 1e6:.1f} MHz/V, estimate {estimate['1mhz']:.2f} dBc/Hz at 1 MHz, "
-              f"{estimate['100k']:.2f} at 100 kHz; fixed capacitor {side * 1e6:.2f} um, resonance {shift / 1e6:+.2f} MHz, "
-              f"A {fixed_amplitude:.3f} V, QL {fixed_q:.2f}, F {fixed_factor:.2f}, {fixed_estimate:.2f} dBc/Hz, "
-              f"penalty {penalty:.3f} dB")
-        estimates.append(estimate["1mhz"])
-        penalties.append(penalty)
-        curves.append((frequency, power, loaded_q, factor, gates, k0, fixed_power, fixed_q, fixed_factor,
-                       amplitude, conductance, densities))
+        points.append(Point(
+            target=target, code=code, vtune=vtune, frequency=frequency, amplitude=amplitude, conductance=conductance,
+            varactor=TankTerms(model.tank_power(amplitude, 1 / conductance), loaded_q, factor),
+            fixed=TankTerms(model.tank_power(fixed_amplitude, 1 / fixed_conductance), fixed_q, fixed_factor),
+            k0=tank.k0(code, vtune), gates=gates, line=line, folder=point, bare=bare, fixed_capacitor=fixed,
+            fixed_amplitude=fixed_amplitude, side=side, shift=shift))
 
-    worst_estimate, index = model.worst(estimates)
-    worst_penalty, penalty_index = model.worst(penalties)
+    # the two bounds of every point: the device's corner for the estimate, no corner for the penalty
+    for item in points:
+        item.bound_estimate = total(item, item.varactor, OFFSETS["1mhz"], celsius, corner=corner, fm=True)
+        item.bound_penalty = model.penalty(terms(item, item.varactor, OFFSETS["100k"], celsius, fm=True),
+                                           terms(item, item.fixed, OFFSETS["100k"], celsius))
+
+    # measured upconversion at the point that decides each row by its bound
+    _, estimate_index = model.worst([item.bound_estimate for item in points])
+    _, penalty_index = model.worst([item.bound_penalty for item in points])
+    for index in sorted({estimate_index, penalty_index}):
+        item = points[index]
+        item.measured = {"varactor": sensitivities(item.folder / "sources", header, netlist, item.code, item.vtune)}
+        if index == penalty_index:
+            item.measured["fixed"] = sensitivities(item.folder / "fixed_sources", header, item.bare, item.code,
+                                                   item.vtune, item.fixed_capacitor)
+        item.densities = {offset: source_densities(device_densities, item.line, offset) for offset in OFFSETS.values()}
+        for tank_name, found in item.measured.items():
+            for source, (value, reason) in found.items():
+                print(f"sensitivity {tank_name} code {item.code} at {item.vtune:.3f} V, {source}: "
+                      f"{value / 1e6:+.2f} MHz/V{', non-linear: ' + reason if reason else ''}")
+
+    for number, item in enumerate(points):
+        print(f"point {item.target / 1e6:.0f} MHz: code {item.code}, vtune {item.vtune:.3f} V, "
+              f"{item.frequency / 1e6:.2f} MHz, A {item.amplitude:.3f} V, Rp {1 / item.conductance:.0f} ohm, "
+              f"QL {item.varactor.loaded_q:.2f}, F {item.varactor.factor:.2f} (small-signal), K0 {item.k0 / 1e6:.1f} MHz/V, "
+              f"device-corner estimate {item.bound_estimate:.2f} dBc/Hz at 1 MHz; fixed capacitor {item.side * 1e6:.2f} um, "
+              f"resonance {item.shift / 1e6:+.2f} MHz, A {item.fixed_amplitude:.3f} V, QL {item.fixed.loaded_q:.2f}, "
+              f"F {item.fixed.factor:.2f}; penalty with no corner {item.bound_penalty:.3f} dB")
+
+    # the rows on the measured upconversion, or on their bound where a source reads non-linear
+    decider = points[estimate_index]
+    linear = all(reason is None for _, reason in decider.measured["varactor"].values())
+    estimate = total(decider, decider.varactor, OFFSETS["1mhz"], celsius, sources=decider.measured["varactor"])
+    decider = points[penalty_index]
+    penalty_linear = all(reason is None for found in decider.measured.values() for _, reason in found.values())
+    penalty = model.penalty(terms(decider, decider.varactor, OFFSETS["100k"], celsius, fm=True,
+                                  sources=decider.measured["varactor"]),
+                            terms(decider, decider.fixed, OFFSETS["100k"], celsius, sources=decider.measured["fixed"]))
+    if not linear:
+        print("phase_noise takes the device-corner bound: a source reads non-linear")
+        estimate = points[estimate_index].bound_estimate
+    if not penalty_linear:
+        print("tuning_penalty takes the no-corner bound: a source reads non-linear")
+        penalty = points[penalty_index].bound_penalty
     worst_error, error_index = model.worst(errors)
-    print(f"pn_1mhz_dbc = {worst_estimate:.2f}")
-    print(f"pn_code = {judged[index][1]}")
-    print(f"pn_vtune = {judged[index][2]:.3f}")
-    print(f"penalty_100k_db = {worst_penalty:.3f}")
-    print(f"penalty_code = {judged[penalty_index][1]}")
+    print(f"pn_1mhz_dbc = {estimate:.2f}")
+    print(f"pn_code = {points[estimate_index].code}")
+    print(f"pn_vtune = {points[estimate_index].vtune:.3f}")
+    print(f"pn_1mhz_device_fc_dbc = {points[estimate_index].bound_estimate:.2f}")
+    print(f"penalty_100k_db = {penalty:.3f}")
+    print(f"penalty_code = {points[penalty_index].code}")
+    print(f"penalty_vtune = {points[penalty_index].vtune:.3f}")
+    print(f"penalty_100k_fc0_db = {points[penalty_index].bound_penalty:.3f}")
+    print(f"flicker_linear = {int(linear and penalty_linear)}")
     print(f"freq_error_pct = {worst_error:.3f}")
     print(f"freq_error_code = {where[error_index][0]}")
 
+    # the measured flicker at each deciding point: Leeson's corner and each source's share at 100 kHz
+    for label, item in (("pn", points[estimate_index]), ("penalty", points[penalty_index])):
+        for tank_name, found in item.measured.items():
+            own = item.varactor if tank_name == "varactor" else item.fixed
+            offset = OFFSETS["100k"]
+            shares = flicker_shares(item, found, offset)
+            thermal = model.thermal_term(offset, item.frequency, own.power, own.loaded_q, own.factor, 0, celsius)
+            fc = model.leeson_corner(offset, thermal, sum(shares.values()))
+            print(f"{label}_{tank_name}_fc_khz = {fc / 1e3:.1f}")
+            for source, value in shares.items():
+                print(f"{label}_{tank_name}_share_{source}_pct = {100 * value / sum(shares.values()):.1f}")
+
     # the plan's noise budget at the worst point
-    frequency, power, loaded_q, factor, gates, k0, _, _, _, amplitude, conductance, densities = curves[index]
-    print(f"budget_rp_ohm = {1 / conductance:.0f}")
-    print(f"budget_loaded_q = {loaded_q:.2f}")
-    print(f"budget_amplitude_v = {amplitude:.3f}")
-    print(f"budget_tank_power_mw = {power * 1e3:.3f}")
-    print(f"budget_noise_factor = {factor:.2f}")
-    print(f"budget_flicker_corner_khz = {corner / 1e3:.0f}")
-    print(f"budget_k0_mhz_per_v = {k0 / 1e6:.1f}")
-    for label, density in densities.items():
+    item = points[estimate_index]
+    print(f"budget_rp_ohm = {1 / item.conductance:.0f}")
+    print(f"budget_loaded_q = {item.varactor.loaded_q:.2f}")
+    print(f"budget_amplitude_v = {item.amplitude:.3f}")
+    print(f"budget_tank_power_mw = {item.varactor.power * 1e3:.3f}")
+    print(f"budget_small_signal_f = {item.varactor.factor:.2f}")
+    print(f"budget_device_corner_khz = {corner / 1e3:.0f}")
+    print(f"budget_k0_mhz_per_v = {item.k0 / 1e6:.1f}")
+    for label, density in density_at_offsets(item.gates).items():
         print(f"budget_r_eq_{label}_kohm = {density / model.resistor_density(1e3, celsius):.2f}")
-    thermal = model.thermal_term(OFFSETS["1mhz"], frequency, power, loaded_q, factor, corner, celsius)
+    thermal = model.thermal_term(OFFSETS["1mhz"], item.frequency, item.varactor.power, item.varactor.loaded_q,
+                                 item.varactor.factor, 0, celsius)
     print(f"budget_thermal_1mhz_dbc = {model.dbc(thermal):.2f}")
-    print(f"budget_fm_1mhz_dbc = {model.dbc(model.fm_term(OFFSETS['1mhz'], densities['1mhz'], k0)):.2f}")
-    write_curve(folder / "pn_curve.csv", curves[index], corner, celsius)
+    print(f"budget_flicker_1mhz_dbc = {model.dbc(sum(flicker_shares(item, item.measured['varactor'], OFFSETS['1mhz']).values())):.2f}")
+    print(f"budget_fm_1mhz_dbc = {model.dbc(model.fm_term(OFFSETS['1mhz'], density_at_offsets(item.gates)['1mhz'], item.k0)):.2f}")
+    write_curve(folder / "pn_curve.csv", item, device_densities, celsius)
+
+
+class TankTerms:
+    """Power in the tank's loss, loaded Q and small-signal noise factor of one tank at a point."""
+
+    def __init__(self, power, loaded_q, factor):
+        self.power, self.loaded_q, self.factor = power, loaded_q, factor
+
+
+class Point:
+    """One judged point: its tone, both tanks' terms and, where it decides a row, the measured sensitivities."""
+
+    def __init__(self, **values):
+        self.__dict__.update(values)
+        self.measured = {}
+        self.densities = {}
+
+
+def device_noise(folder):
+    """The gain device's drain-noise corner (the larger of the two devices') and both gate-referred spectra."""
+    spectra = {}
+    for name in ("gain", "tail"):
+        spectra[name] = measure.read_wrdata(folder / f"{name}_noise.txt", ["onoise_spectrum", "inoise_spectrum"],
+                                            scale="frequency")
+    corner = max(model.flicker_corner(spectrum["frequency"], spectrum["onoise_spectrum"] ** 2)
+                 for spectrum in spectra.values())
+    return corner, spectra
+
+
+def source_densities(device_spectra, line, offset):
+    """S(fm) in V^2/Hz of each slow source: a gain or tail device's gate-referred noise at its operating
+    point, and the tails' bias line's own noise in the enabled macro."""
+    found = {name: noise.density_at(spectrum["frequency"], spectrum["inoise_spectrum"], offset) ** 2
+             for name, spectrum in device_spectra.items()}
+    found["line"] = noise.density_at(line["frequency"], line["onoise_spectrum"], offset) ** 2
+    return found
+
+
+def flicker_shares(item, found, offset, device_spectra=None):
+    """Each source's upconverted term at the offset, counting both sides' gain and tail devices."""
+    densities = item.densities.get(offset) if device_spectra is None else \
+        source_densities(device_spectra, item.line, offset)
+    copies = {"gain": 2, "tail": 2, "line": 1}
+    return {source: copies[source] * model.fm_term(offset, densities[source], found[source][0]) for source in found}
+
+
+def terms(item, own, offset, celsius, corner=0, fm=False, sources=None):
+    """The ratios per hertz that add to one tank's L(fm): thermal with Leeson's corner, the upconverted
+    sources where measured, and the tuning path's FM term for the varactor tank."""
+    found = [model.thermal_term(offset, item.frequency, own.power, own.loaded_q, own.factor, corner, celsius)]
+    if sources is not None:
+        found += list(flicker_shares(item, sources, offset).values())
+    if fm:
+        found.append(model.fm_term(offset, density_at_offsets(item.gates)[label_of(offset)], item.k0))
+    return found
+
+
+def total(item, own, offset, celsius, corner=0, fm=True, sources=None):
+    return model.dbc(sum(terms(item, own, offset, celsius, corner, fm, sources)))
+
+
+def label_of(offset):
+    for label, value in OFFSETS.items():
+        if value == offset:
+            return label
+    raise measure.MeasureError(f"{offset:g} Hz is no judged offset")
 
 
 def density_at_offsets(gates):
@@ -419,17 +539,159 @@ def passive_resonance(path):
     return float(np.interp(0, admittance.imag[i:i + 2], frequency[i:i + 2]))
 
 
-def write_curve(path, curve, corner, celsius):
-    """The worst point's estimate against offset, its FM term and the fixed-capacitor tank's estimate."""
-    frequency, power, loaded_q, factor, gates, k0, fixed_power, fixed_q, fixed_factor, _, _, _ = curve
+def write_curve(path, item, device_spectra, celsius):
+    """The deciding point's estimate against offset, its FM and upconverted terms, and the fixed-capacitor
+    tank's estimate with its own measured sources where they were run."""
+    gates = item.gates
+    low = max(gates["frequency"][0], item.line["frequency"][0])
+    high = min(gates["frequency"][-1], item.line["frequency"][-1])
     rows = []
-    for offset in np.logspace(np.log10(gates["frequency"][0]), np.log10(gates["frequency"][-1]), 31):
+    for offset in np.logspace(np.log10(low), np.log10(high), 31):
         density = noise.density_at(gates["frequency"], gates["onoise_spectrum"], offset) ** 2
-        thermal = model.thermal_term(offset, frequency, power, loaded_q, factor, corner, celsius)
-        fm = model.fm_term(offset, density, k0)
-        fixed = model.thermal_term(offset, frequency, fixed_power, fixed_q, fixed_factor, corner, celsius)
-        rows.append(f"{offset:.6g},{model.dbc(thermal + fm):.3f},{model.dbc(fm):.3f},{model.dbc(fixed):.3f}")
-    pathlib.Path(path).write_text("offset_hz,total_dbc,fm_dbc,fixed_dbc\n" + "\n".join(rows) + "\n")
+        thermal = model.thermal_term(offset, item.frequency, item.varactor.power, item.varactor.loaded_q,
+                                     item.varactor.factor, 0, celsius)
+        flicker = sum(flicker_shares(item, item.measured["varactor"], offset, device_spectra).values())
+        fm = model.fm_term(offset, density, item.k0)
+        fixed = model.thermal_term(offset, item.frequency, item.fixed.power, item.fixed.loaded_q, item.fixed.factor,
+                                   0, celsius)
+        if "fixed" in item.measured:
+            fixed += sum(flicker_shares(item, item.measured["fixed"], offset, device_spectra).values())
+        rows.append(f"{offset:.6g},{model.dbc(thermal + flicker + fm):.3f},{model.dbc(fm):.3f},"
+                    f"{model.dbc(flicker):.3f},{model.dbc(fixed):.3f}")
+    pathlib.Path(path).write_text("offset_hz,total_dbc,fm_dbc,flicker_dbc,fixed_dbc\n" + "\n".join(rows) + "\n")
+
+
+
+# Flicker upconversion
+
+# Series gate voltages that stand for each source's slow threshold fluctuation: the tails' shared bias
+# line, a tail device and a gain device of the p side. The gain device moves the tone least, so it gets
+# the largest step that still reads linear and comes last, furthest from the start-up's residue.
+SOURCE_STEPS = {"line": 2e-3, "tail": 2e-3, "gain": 4e-3}
+# Each source steps +1, -1 and +2 times its step. A plateau with every source at zero opens the run and
+# follows each group, so the start-up's slow residue is taken out by interpolation. The opening plateau
+# is the long one, since 34 ns after the kick the tone still moved by 14 kHz between its window's halves.
+SOURCE_PATTERN = (1, -1, 2)
+# A small step moves the amplitude by a few percent, which settles with the envelope in a few ns and
+# pulls the varactor's gate bias with GATE_TAU; 3 GATE_TAU leaves 5% of that pull, about 1 kHz.
+SOURCE_SETTLE = 3 * spicerun.GATE_TAU
+SOURCE_PLATEAU = SOURCE_SETTLE + spicerun.WINDOW
+# a step's two signs agree and its double doubles the shift within this share
+LINEARITY = 0.1
+
+
+def source_plateaus():
+    """(source, multiple of its step) of each plateau; source None is every source at zero."""
+    plateaus = [(None, 0)]
+    for source in SOURCE_STEPS:
+        plateaus += [(source, multiple) for multiple in SOURCE_PATTERN] + [(None, 0)]
+    return plateaus
+
+
+def source_times():
+    """(start, stop) of each plateau of the sensitivity run."""
+    times, start = [], 0.0
+    for index, _ in enumerate(source_plateaus()):
+        stop = start + (spicerun.LONG_PLATEAU if index == 0 else SOURCE_PLATEAU)
+        times.append((start, stop))
+        start = stop
+    return times
+
+
+def source_pwl(source):
+    points = ["0 0"]
+    for (start, stop), (name, multiple) in zip(source_times(), source_plateaus()):
+        level = SOURCE_STEPS[source] * multiple if name == source else 0.0
+        if start > 0:
+            points.append(f"{start + 0.5e-9:.6g} {level:.6g}")
+        points.append(f"{stop:.6g} {level:.6g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def with_gate_sources(netlist, path):
+    """The netlist with a source in series with the p side's gain and tail gates and with the line that
+    feeds both tails' gates, each a PWL of source_pwl()."""
+    gain, tail_p, tail_n = ("vdd", "tank_p", "source_p"), ("source_p", "vbn", "vss"), ("source_n", "vbn", "vss")
+    found = {name: [] for name in ("gain", "tail_p", "tail_n")}
+    lines = pathlib.Path(netlist).read_text().splitlines()
+    for number, line in enumerate(lines):
+        fields = line.split("$")[0].split()
+        if not (fields and fields[0][0].lower() == "x" and "sg13_lv_nmos" in fields):
+            continue
+        nodes = tuple(node.rsplit(".", 1)[-1] for node in fields[1:4])
+        for name, wanted in (("gain", gain), ("tail_p", tail_p), ("tail_n", tail_n)):
+            if nodes == wanted:
+                found[name].append(number)
+    if any(len(numbers) != 1 for numbers in found.values()):
+        raise spicerun.SimulationError(f"{netlist}: gain and tail devices found {found}, need one each")
+
+    def regate(number, gate):
+        fields = lines[number].split()
+        fields[2] = gate
+        lines[number] = " ".join(fields)
+
+    line_net = lines[found["tail_p"][0]].split()[2]
+    tank_net = lines[found["gain"][0]].split()[2]
+    regate(found["gain"][0], "flicker_gain")
+    regate(found["tail_p"][0], "flicker_tail")
+    regate(found["tail_n"][0], "flicker_line")
+    sources = [f"Vflicker_gain flicker_gain {tank_net} {source_pwl('gain')}",
+               f"Vflicker_line flicker_line {line_net} {source_pwl('line')}",
+               f"Vflicker_tail flicker_tail flicker_line {source_pwl('tail')}"]
+    last = max(number for numbers in found.values() for number in numbers)
+    lines[last + 1:last + 1] = sources
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return pathlib.Path(path)
+
+
+def sensitivity_deck(header, netlist, code, vtune, fixed=None):
+    """The enabled macro kicked at the point, each source stepped in turn through its plateaus."""
+    stop = source_times()[-1][1]
+    step = f"{spicerun.STEP * 1e12:g}p"
+    lines = head("model: flicker sensitivities", header, netlist) + [
+        f".options {spicerun.OPTIONS}",
+        f".param code={code}",
+        *spicerun.macro_bench(vtune=f"{vtune:g}"),
+        "* kick: 0.3 pC into the tank starts it near its final swing",
+        "Ikick xdut.tank_n xdut.tank_p pulse(0 1m 0.1n 0.1n 0.1n 0.1n 1)",
+    ]
+    if fixed:
+        lines.append(fixed)
+    body = ["save v(xdut.tank_p) v(xdut.tank_n)", f"tran {step} {stop + spicerun.STEP:.6g} 0 {step}",
+            "let tank = v(xdut.tank_p)-v(xdut.tank_n)", "wrdata sensitivity.txt tank"]
+    return "\n".join(lines + control(body)) + "\n"
+
+
+def source_shifts(path):
+    """Each source's tone shift in Hz at each multiple of its step, against the interpolated zero plateaus."""
+    wave = measure.read_wrdata(path, ["tank"])
+    readings = []
+    for (_, stop), (name, multiple) in zip(source_times(), source_plateaus()):
+        start = stop - spicerun.WINDOW
+        step = measure.trapezoidal_step(wave["time"], start, stop)
+        whole, first, second = (measure.trapezoidal_tone(value, step)
+                                for value in measure.settled_halves(wave["time"], wave["tank"], start, stop))
+        if abs(second - first) > spicerun.HOLD:
+            raise measure.SettleError(f"{path}: the tone moves by {(second - first) / 1e3:+.1f} kHz between the "
+                                      f"halves of the window before {stop * 1e9:.1f} ns")
+        readings.append((stop, name, multiple, whole))
+    zero = [(stop, value) for stop, name, _, value in readings if name is None]
+    zero_times, zero_values = zip(*zero)
+    shifts = {source: {} for source in SOURCE_STEPS}
+    for stop, name, multiple, value in readings:
+        if name is not None:
+            shifts[name][multiple] = value - float(np.interp(stop, zero_times, zero_values))
+    return shifts
+
+
+def sensitivities(folder, header, netlist, code, vtune, fixed=None):
+    """df/dv in Hz/V of each source at the point, with why it reads non-linear (None where linear)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with_gate_sources(netlist, folder / "sources_netlist.spice")
+    spicerun.run(folder, sensitivity_deck(header, folder / "sources_netlist.spice", code, vtune, fixed),
+                 name="sensitivity")
+    shifts = source_shifts(folder / "sensitivity.txt")
+    return {source: model.sensitivity(shifts[source], SOURCE_STEPS[source], LINEARITY) for source in SOURCE_STEPS}
 
 
 if __name__ == "__main__":

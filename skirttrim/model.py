@@ -214,6 +214,47 @@ def fm_term(offset, voltage_density, k0):
     return voltage_density * k0 ** 2 / (2 * offset ** 2)
 
 
+def sensitivity(shifts, step, linearity=0.1):
+    """Tone sensitivity df/dv in Hz/V from the shifts at +1, -1 and +2 steps, and why it is not linear.
+
+    shifts maps each multiple of the step to the tone's shift in Hz. The slope is the central difference
+    of the two signs. It reads linear when the two signs' shifts agree within the given share of their
+    mean size and the doubled step's shift is twice the single step's within that share. The reason is
+    None where both hold.
+    """
+    if sorted(shifts) != [-1, 1, 2]:
+        raise MeasureError(f"shifts at multiples {sorted(shifts)}, need -1, 1 and 2")
+    if not step > 0 or not all(math.isfinite(value) for value in shifts.values()):
+        raise MeasureError(f"step {step} V and shifts {shifts} must be positive and finite")
+    up, down, double = shifts[1], shifts[-1], shifts[2]
+    size = (abs(up) + abs(down)) / 2
+    reasons = []
+    if abs(up + down) > linearity * size:
+        reasons.append(f"the signs read {up / 1e3:+.2f} and {down / 1e3:+.2f} kHz")
+    if abs(double - 2 * up) > linearity * 2 * abs(up):
+        reasons.append(f"twice the step reads {double / 1e3:+.2f} kHz against {up / 1e3:+.2f} kHz")
+    return (up - down) / (2 * step), ("; ".join(reasons) or None)
+
+
+def leeson_corner(offset, thermal, flicker):
+    """The 1/f^3 corner fc that Leeson's (1 + fc/fm) would need to carry the flicker term at the offset.
+
+    thermal is the 1/f^2 term alone (no corner) at that offset.
+    """
+    if not (offset > 0 and thermal > 0 and flicker >= 0):
+        raise MeasureError("offset and thermal term must be positive and the flicker term not negative")
+    return offset * flicker / thermal
+
+
+def penalty(varactor_terms, fixed_terms):
+    """Tuning penalty in dB: the varactor tank's phase noise over the fixed-capacitor tank's at one offset.
+
+    Each tank's terms are the ratios per hertz that add to its L(fm): thermal, upconverted flicker and,
+    for the varactor tank, the tuning path's FM term.
+    """
+    return dbc(sum(varactor_terms)) - dbc(sum(fixed_terms))
+
+
 def resistor_density(resistance, celsius):
     """4kTR in V^2/Hz."""
     return 4 * BOLTZMANN * kelvin(celsius) * resistance

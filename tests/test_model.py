@@ -173,3 +173,55 @@ def test_read_table_fails_on_another_header():
 def test_current_limited_amplitude_follows_the_loss_resistance():
     assert model.current_limited_amplitude(1.1, 930, 970) == pytest.approx(1.1 * 970 / 930)
     assert model.current_limited_amplitude(1.1, 970, 930) == pytest.approx(1.1 * 930 / 970)
+
+
+# tuning penalty
+
+def test_penalty_of_equal_tanks_with_fm_equal_to_thermal_is_3db():
+    thermal = model.thermal_term(100e3, 2.44e9, 0.6e-3, 10.3, 3.4, 0, 85)
+    assert model.penalty([thermal, thermal], [thermal]) == pytest.approx(3.0103, abs=1e-4)
+
+
+def test_penalty_of_a_loaded_q_ratio_alone():
+    varactor = model.thermal_term(100e3, 2.44e9, 0.6e-3, 10.0, 3.4, 0, 85)
+    fixed = model.thermal_term(100e3, 2.44e9, 0.6e-3, 11.0, 3.4, 0, 85)
+    assert model.penalty([varactor], [fixed]) == pytest.approx(20 * math.log10(11.0 / 10.0), abs=1e-9)
+    assert model.penalty([fixed], [varactor]) == pytest.approx(-20 * math.log10(11.0 / 10.0), abs=1e-9)
+
+
+def test_penalty_of_no_terms_fails():
+    with pytest.raises(MeasureError):
+        model.penalty([], [1e-10])
+
+
+# upconverted flicker
+
+def test_sensitivity_of_a_linear_source():
+    value, reason = model.sensitivity({1: 80e3, -1: -80e3, 2: 160e3}, 1e-3)
+    assert value == pytest.approx(80e6) and reason is None
+    assert model.sensitivity({1: 80e3, -1: -80e3, 2: 160e3}, 2e-3)[0] == pytest.approx(40e6)
+    assert model.sensitivity({1: -30e3, -1: 30e3, 2: -60e3}, 1e-3)[0] == pytest.approx(-30e6)
+
+
+def test_sensitivity_names_each_non_linearity():
+    _, reason = model.sensitivity({1: 80e3, -1: -60e3, 2: 160e3}, 1e-3)
+    assert "signs" in reason and "twice" not in reason
+    _, reason = model.sensitivity({1: 80e3, -1: -80e3, 2: 120e3}, 1e-3)
+    assert "twice" in reason and "signs" not in reason
+    # within 10% both ways
+    assert model.sensitivity({1: 80e3, -1: -74e3, 2: 150e3}, 1e-3)[1] is None
+
+
+def test_sensitivity_needs_all_three_steps():
+    with pytest.raises(MeasureError):
+        model.sensitivity({1: 80e3, -1: -80e3}, 1e-3)
+    with pytest.raises(MeasureError):
+        model.sensitivity({1: float("nan"), -1: -80e3, 2: 160e3}, 1e-3)
+
+
+def test_leeson_corner_carries_the_flicker_term():
+    thermal = model.thermal_term(100e3, 2.44e9, 0.6e-3, 10.3, 3.4, 0, 27)
+    with_corner = model.thermal_term(100e3, 2.44e9, 0.6e-3, 10.3, 3.4, 20e3, 27)
+    assert model.leeson_corner(100e3, thermal, with_corner - thermal) == pytest.approx(20e3)
+    with pytest.raises(MeasureError):
+        model.leeson_corner(100e3, 0, 1e-12)

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from skirttrim.measure import MeasureError
+from skirttrim.measure import MeasureError, trapezoidal_tone
 from skirttrim.spicerun import SimulationError
 
 import scriptload
@@ -96,3 +96,80 @@ def test_device_is_found_by_its_nets(tmp_path):
     assert BENCH.device(netlist, "source_p", "vbn", "vss") == "w=275u l=0.5u ng=55"
     with pytest.raises(SimulationError):
         BENCH.device(netlist, "vdd", "tank_n", "source_n")
+
+
+def core_netlist(path, devices):
+    path.write_text("\n".join([".subckt core tank_p tank_n vbn vdd vss", *devices, ".ends core"]) + "\n")
+    return path
+
+
+CORE_DEVICES = [
+    "XM13 xpair.source_p vbn vss vss sg13_lv_nmos w=275u l=0.5u ng=55",
+    "XM14 xpair.source_n vbn vss vss sg13_lv_nmos w=275u l=0.5u ng=55",
+    "XM15 vdd tank_p xpair.source_p xpair.source_p sg13_lv_nmos w=308u l=0.13u ng=28",
+    "XM18 vdd tank_n xpair.source_n xpair.source_n sg13_lv_nmos w=308u l=0.13u ng=28",
+]
+
+
+def test_gate_sources_sit_in_series_with_the_p_side_and_the_line(tmp_path):
+    netlist = core_netlist(tmp_path / "core.spice", CORE_DEVICES)
+    lines = BENCH.with_gate_sources(netlist, tmp_path / "sources.spice").read_text().splitlines()
+    assert lines[1].split()[:3] == ["XM13", "xpair.source_p", "flicker_tail"]
+    assert lines[2].split()[:3] == ["XM14", "xpair.source_n", "flicker_line"]
+    assert lines[3].split()[:3] == ["XM15", "vdd", "flicker_gain"]
+    assert ["XM18", "vdd", "tank_n"] in [line.split()[:3] for line in lines]
+    sources = {line.split()[0]: line.split()[1:3] for line in lines if line.startswith("Vflicker")}
+    assert sources == {"Vflicker_gain": ["flicker_gain", "tank_p"], "Vflicker_line": ["flicker_line", "vbn"],
+                       "Vflicker_tail": ["flicker_tail", "flicker_line"]}
+    assert lines[-1] == ".ends core"
+
+
+def test_gate_sources_need_each_device_once(tmp_path):
+    netlist = core_netlist(tmp_path / "core.spice", CORE_DEVICES[1:])
+    with pytest.raises(SimulationError):
+        BENCH.with_gate_sources(netlist, tmp_path / "sources.spice")
+    netlist = core_netlist(tmp_path / "core.spice", CORE_DEVICES + CORE_DEVICES[:1])
+    with pytest.raises(SimulationError):
+        BENCH.with_gate_sources(netlist, tmp_path / "sources.spice")
+
+
+def test_each_source_steps_only_on_its_own_plateaus():
+    plateaus, times = BENCH.source_plateaus(), BENCH.source_times()
+    assert len(plateaus) == len(times) == 1 + 4 * len(BENCH.SOURCE_STEPS)
+    for source, step in BENCH.SOURCE_STEPS.items():
+        points = BENCH.source_pwl(source)[4:-1].split()
+        levels = {round(float(time) * 1e12): float(level) for time, level in zip(points[0::2], points[1::2])}
+        for (_, stop), (name, multiple) in zip(times, plateaus):
+            assert levels[round(stop * 1e12)] == pytest.approx(step * multiple if name == source else 0.0)
+
+
+def write_stepped_tone(path, shifts, drift=0.0):
+    """A tank record whose tone moves by shifts[(source, multiple)] Hz on each plateau, 14 ps a sample."""
+    base, step = 2.4e9, 14e-12
+    stop = BENCH.source_times()[-1][1]
+    time = np.arange(0, stop + step, step)
+    frequency = np.full_like(time, base) + drift * time / stop
+    for (start, end), key in zip(BENCH.source_times(), BENCH.source_plateaus()):
+        frequency[(time > start) & (time <= end)] += shifts.get(key, 0.0)
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    rows = [" time tank"] + [f" {t:.12e} {np.sin(p):.12e}" for t, p in zip(time, phase)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_source_shifts_read_each_step_against_the_zero_plateaus(tmp_path):
+    shifts = {("line", 1): 300e3, ("line", -1): -300e3, ("line", 2): 600e3, ("tail", 1): 150e3,
+              ("tail", -1): -140e3, ("tail", 2): 310e3, ("gain", 1): -90e3, ("gain", -1): 90e3, ("gain", 2): -180e3}
+    write_stepped_tone(tmp_path / "sensitivity.txt", shifts, drift=20e3)
+    read = BENCH.source_shifts(tmp_path / "sensitivity.txt")
+    for (source, multiple), value in shifts.items():
+        # the bench takes a sampled tone for a trapezoidal one and corrects it, which scales a shift by
+        # about 1 + (pi f h)^2, 1.1% here
+        expected = trapezoidal_tone(2.4e9 + value, 14e-12) - trapezoidal_tone(2.4e9, 14e-12)
+        assert read[source][multiple] == pytest.approx(expected, abs=2e3)
+
+
+def test_source_shifts_of_a_short_record_fail(tmp_path):
+    path = tmp_path / "sensitivity.txt"
+    path.write_text(" time tank\n 0 0\n 1e-12 0.1\n")
+    with pytest.raises(MeasureError):
+        BENCH.source_shifts(path)
