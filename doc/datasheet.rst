@@ -232,15 +232,19 @@ power-up. The steps are:
    is low.
 2. Raise en and hold vtune at 0.6 V from a source that settles within the gate time constant below.
 3. Set target to 2440 (one count is 1 MHz of the tank) and raise start. trim_search raises hold_tune and
-   busy.
+   busy. Only a rising edge of start after reset starts a search, so a start that is already high when
+   reset ends must fall first.
 4. While hold_tune is high, keep vtune at 0.6 V. Raise tune_ready once `tune_settle_us` has passed after
-   enable and vtune has settled. The tuning-noise bench reads that time from enable, with the gate bias at
+   enable and vtune has settled, and keep it high until done. The tuning-noise bench reads that time from enable, with the gate bias at
    its operating point while en is low, as 0 us at every sign-off corner, because the filter is already
    charged when en rises. A search whose tune_ready never comes ends with error and done after 2^15
    reference cycles (1.02 ms).
-5. trim_search takes seven windows (six bits and the code above) of 16 settling and 256 counting
-   reference cycles each, about 60 us, and raises done. If error is high, the divided clock was dead or
-   tune_ready timed out, and the part fails.
+5. trim_search takes seven windows of 16 settling and 256 counting reference cycles each, about 60 us,
+   and raises done. The first six set the bits, and the last counts the code above the result, or code 0
+   when no bit was kept (six windows when every bit was kept). If error is high, the part fails. Error
+   means that the divided clock stopped or paused in a window, that tune_ready timed out or fell during
+   the windows, or that the kept code's count lies more than 8 counts (8 MHz) from the target, which a
+   target beyond the band's reach or too large a step of the bank leaves.
 6. Read code and store it. At every later power-up, code_in carries the stored code, and code follows it
    until the next start.
 

@@ -5,6 +5,8 @@ from .measure import MeasureError
 
 BITS = 6
 TOP_CODE = 2**BITS - 1
+# half the largest step the bank may have (14 MHz) plus one count, as trim_search's RESIDUAL_LIMIT
+RESIDUAL_LIMIT = 8
 
 
 def count(frequency_hz, window_s=8e-6, ratio=8, phase=0.0):
@@ -34,9 +36,9 @@ def search(frequency_of_code, target=2440, phase=0.0):
 def search_readings(read, target=2440):
     """Chosen code and the (code, count) windows, where read(index, code) is the count of window index.
 
-    The search sets each bit from the top down and keeps it while the count is at least the target,
-    then counts the code above the result and keeps the nearer of the two, the lower on a tie.
-    Code 0 is never counted, so a search that keeps no bit ends at code 0 whatever code 1 reads.
+    The search sets each bit from the top down and keeps it while the count is at least the target.
+    A last window counts the code above the result, or code 0 when no bit was kept, and the nearer of
+    the two neighbours is kept, the lower on a tie.
     """
     windows = []
 
@@ -55,12 +57,30 @@ def search_readings(read, target=2440):
             code, kept_count = trial, reading
 
     # Neighbour comparison
-    if code < TOP_CODE:
-        above = take_window(code + 1)
-        if kept_count is not None and abs(above - target) < abs(kept_count - target):
-            code += 1
+    if kept_count is None:
+        # code 1 was the last trial
+        lower_count, upper_count = take_window(0), reading
+    elif code < TOP_CODE:
+        lower_count, upper_count = kept_count, take_window(code + 1)
+    else:
+        return code, windows
+    if abs(upper_count - target) < abs(lower_count - target):
+        code += 1
 
     return code, windows
+
+
+def kept_reading(code, windows):
+    """Count of the kept code, from the last window that counted it."""
+    readings = [reading for trial, reading in windows if trial == code]
+    if not readings:
+        raise ValueError(f"no window counted code {code} in {windows}")
+    return readings[-1]
+
+
+def out_of_reach(code, windows, target=2440, limit=RESIDUAL_LIMIT):
+    """Whether the kept code's count lies farther from the target than a correct search can leave."""
+    return abs(kept_reading(code, windows) - target) > limit
 
 
 def worst_residual_mhz(step_mhz, count_mhz=1.0):

@@ -1,7 +1,8 @@
 import pytest
 
 from skirttrim.measure import MeasureError
-from skirttrim.trim import count, search, search_readings, tracking_margin_mhz, worst_residual_mhz
+from skirttrim.trim import (count, kept_reading, out_of_reach, search, search_readings, tracking_margin_mhz,
+                            worst_residual_mhz)
 
 STEP_MHZ = 8.4
 
@@ -63,7 +64,7 @@ def test_search_count_equal_to_target_keeps_bit():
 
 @pytest.mark.parametrize("phase", [0.0, 0.3, 0.7])
 def test_search_matches_nearest_code(phase):
-    for target in range(2150, 2712):
+    for target in range(2150, 2740):
         code, windows = search(band, target, phase)
         assert code == nearest_code(band, target, phase), target
         every_bit_kept = all(reading >= target for _, reading in windows[:6])
@@ -73,10 +74,31 @@ def test_search_matches_nearest_code(phase):
 def test_search_outside_band():
     code, windows = search(band, target=2800)
     assert code == 0
-    assert [code for code, _ in windows] == [32, 16, 8, 4, 2, 1, 1]
+    assert [code for code, _ in windows] == [32, 16, 8, 4, 2, 1, 0]
+    assert out_of_reach(code, windows, 2800)
     code, windows = search(band, target=2100)
     assert code == 63
     assert [code for code, _ in windows] == [32, 48, 56, 60, 62, 63]
+    assert out_of_reach(code, windows, 2100)
+
+
+def test_search_counts_code_zero_when_no_bit_is_kept():
+    # code 1 reads 2711 and code 0 reads 2720
+    code, windows = search(band, target=2713)
+    assert windows[-2:] == [(1, 2711), (0, 2720)]
+    assert code == 1 and not out_of_reach(code, windows, 2713)
+    code, windows = search(band, target=2717)
+    assert code == 0 and kept_reading(code, windows) == 2720
+    assert search(band, target=2715)[0] == 1 and search(band, target=2716)[0] == 0
+
+
+def test_search_tie_between_codes_zero_and_one_keeps_zero():
+    def integer_band(code):
+        return 2.72e9 - code * 8e6
+
+    code, windows = search(integer_band, target=2716)
+    assert windows[-2:] == [(1, 2712), (0, 2720)]
+    assert code == 0
 
 
 def test_search_residual_within_worst_case():
@@ -115,7 +137,25 @@ def test_search_readings_dead_windows_read_zero():
     code, windows = search_readings(read)
     assert code == 32
     assert windows == [(32, 2451), (48, 2316), (40, 0), (36, 0), (34, 0), (33, 0), (33, 0)]
-    assert search_readings(lambda index, code: 0)[0] == 0
+    code, windows = search_readings(lambda index, code: 0)
+    assert code == 0 and windows[-2:] == [(1, 0), (0, 0)]
+
+
+# Kept code's count
+
+def test_kept_reading_takes_the_last_window_of_the_code():
+    windows = [(32, 2451), (48, 2316), (40, 2384), (36, 2417), (34, 2434), (33, 2442), (34, 2436)]
+    assert kept_reading(34, windows) == 2436
+    assert kept_reading(33, windows) == 2442
+    with pytest.raises(ValueError):
+        kept_reading(35, windows)
+
+
+@pytest.mark.parametrize("reading, expected", [(2432, False), (2448, False), (2431, True), (2449, True)])
+def test_out_of_reach_at_the_limit(reading, expected):
+    windows = [(32, 2600), (48, 2300), (40, reading)]
+    assert out_of_reach(40, windows, 2440) is expected
+    assert out_of_reach(40, windows, 2440, limit=4) is True
 
 
 # Residual and tracking

@@ -25,6 +25,9 @@ FIRST_TABLE = next(iter(TABLES))
 WHOLE_MHZ_BAND = [(2820 - 10 * code) * 1e6 for code in range(64)]
 WHOLE_MHZ_TARGET = 2500
 
+# Code 32 again counts exactly 2500, and code 31 lies 20 MHz above it, farther than a correct search leaves.
+STEP_BAND = [(2520 + 6 * (31 - code)) * 1e6 if code < 32 else (2500 - 6 * (code - 32)) * 1e6 for code in range(64)]
+
 
 def now():
     return int(get_sim_time("fs"))
@@ -38,7 +41,6 @@ class Window:
     last_rise_fs: int
     half_fs: int
     settle_fs: int
-    dead: bool
     stop_fs: int = None
     stop_rises: int = None
 
@@ -48,15 +50,16 @@ class Bench:
 
     def __init__(self, dut, frequencies, target=TARGET, alive=True):
         self.dut = dut
-        self.halves = [trimtable.half_period_fs(frequency) for frequency in frequencies]
-        self.frequencies = [trimtable.driven_frequency_hz(half) for half in self.halves]
+        self.use_band(frequencies)
         self.target = target
         self.alive = alive
         self.windows = []
         self.events = []
+        self.outages = []
         self.code_moved_fs = 0
         self.window_opened = Event()
         if not alive:
+            self.outages.append([0, None])
             dut.half_period_fs.value = 0
 
         cocotb.start_soon(self.follow_code())
@@ -66,6 +69,10 @@ class Bench:
 
     # Clocks and monitors
 
+    def use_band(self, frequencies):
+        self.halves = [trimtable.half_period_fs(frequency) for frequency in frequencies]
+        self.frequencies = [trimtable.driven_frequency_hz(half) for half in self.halves]
+
     def retune(self):
         value = self.dut.code.value
         if self.alive and value.is_resolvable:
@@ -73,7 +80,19 @@ class Bench:
 
     def stop_clock(self):
         self.alive = False
+        self.outages.append([now(), None])
         self.dut.half_period_fs.value = 0
+
+    def restart_clock(self):
+        self.alive = True
+        self.outages[-1][1] = now()
+        self.retune()
+
+    def lost(self, window):
+        """Whether div_clk stopped between the start of the window's settling and its close."""
+        watch_from = window.start_fs - SETTLE_CYCLES * REFERENCE_FS
+        watch_until = window.stop_fs if window.stop_fs is not None else now()
+        return any(begin <= watch_until and (end is None or end >= watch_from) for begin, end in self.outages)
 
     async def follow_code(self):
         while True:
@@ -89,13 +108,12 @@ class Bench:
                             start_rises=self.dut.rises.value.to_unsigned(),
                             last_rise_fs=self.dut.last_rise_fs.value.to_unsigned(),
                             half_fs=self.dut.half_period_fs.value.to_unsigned(),
-                            settle_fs=now() - self.code_moved_fs, dead=not self.alive)
+                            settle_fs=now() - self.code_moved_fs)
             self.windows.append(record)
             self.window_opened.set()
             await FallingEdge(window)
             record.stop_fs = now()
             record.stop_rises = self.dut.rises.value.to_unsigned()
-            record.dead = record.dead or not self.alive
 
     async def watch(self, name):
         signal = getattr(self.dut, name)
@@ -115,9 +133,9 @@ class Bench:
         for _ in range(count):
             await FallingEdge(self.dut.clk_ref)
 
-    async def power_up(self, code_in=0b010110):
+    async def power_up(self, code_in=0b010110, start=0):
         dut = self.dut
-        dut.start.value = 0
+        dut.start.value = start
         dut.tune_ready.value = 0
         dut.target.value = self.target
         dut.code_in.value = code_in
@@ -181,18 +199,24 @@ class Bench:
         def read(index, code):
             assert index < len(self.windows), f"the search took {len(self.windows)} windows, the reference more"
             window = self.windows[index]
-            if window.dead:
+            if self.lost(window):
                 return 0
             phase = trimtable.window_phase(window.start_fs, window.last_rise_fs, window.half_fs)
             return trim.count(self.frequencies[code], phase=phase)
 
         return trim.search_readings(read, self.target)
 
-    def expect_search(self, started, finished, error=False):
+    def expect_search(self, started, finished, error=False, tune_fell=False):
+        """Hold the search to the reference, whose error must also be the one the case expects."""
         dut = self.dut
         code, expected = self.reference()
         taken = [window.code for window in self.windows]
         assert taken == [trial for trial, _ in expected], f"windows at codes {taken}, the reference {expected}"
+
+        lost = any(self.lost(window) for window in self.windows)
+        reference_error = lost or tune_fell or trim.out_of_reach(code, expected, self.target)
+        assert error == reference_error, \
+            f"the case expects error {error}, the reference {reference_error} (lost windows {lost})"
 
         for index, window in enumerate(self.windows):
             assert window.stop_fs - window.start_fs == WINDOW_CYCLES * REFERENCE_FS, f"window {index} length"
@@ -201,13 +225,13 @@ class Bench:
             settled = window.settle_fs > SETTLE_CYCLES * REFERENCE_FS if repeated else \
                 window.settle_fs == SETTLE_CYCLES * REFERENCE_FS
             assert settled, f"window {index} settled {window.settle_fs} fs"
-            if not window.dead:
+            if not self.lost(window):
                 assert window.half_fs == self.halves[window.code], f"window {index} ran div_clk off its code"
                 seen = window.stop_rises - window.start_rises
                 assert seen == expected[index][1], f"window {index} saw {seen} edges, the reference {expected[index]}"
 
         assert dut.code.value == code, f"code {dut.code.value}, the reference {code} from {expected}"
-        self.expect_flags(started, finished, error)
+        self.expect_flags(started, finished, reference_error)
         return code, expected
 
     def expect_flags(self, started, finished, error):
@@ -243,8 +267,8 @@ async def target_above_band(dut):
     bench = Bench(dut, frequencies, target=trim.count(max(frequencies)) + 20)
     await bench.power_up()
     started, finished = await bench.trim()
-    code, windows = bench.expect_search(started, finished)
-    assert code == 0 and [trial for trial, _ in windows] == [32, 16, 8, 4, 2, 1, 1]
+    code, windows = bench.expect_search(started, finished, error=True)
+    assert code == 0 and [trial for trial, _ in windows] == [32, 16, 8, 4, 2, 1, 0]
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
@@ -253,7 +277,7 @@ async def target_below_band(dut):
     bench = Bench(dut, frequencies, target=trim.count(min(frequencies)) - 20)
     await bench.power_up()
     started, finished = await bench.trim()
-    code, windows = bench.expect_search(started, finished)
+    code, windows = bench.expect_search(started, finished, error=True)
     assert code == 63 and [trial for trial, _ in windows] == [32, 48, 56, 60, 62, 63]
 
 
@@ -266,10 +290,9 @@ async def dead_div_clk(dut):
     assert code == 0 and all(reading == 0 for _, reading in windows)
 
     # div_clk comes back, and the next search starts with error cleared
-    bench.alive = True
-    bench.retune()
+    bench.restart_clock()
     started, finished = await bench.trim()
-    bench.expect_search(started, finished)
+    bench.expect_search(started, finished, error=False)
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
@@ -295,7 +318,7 @@ async def div_clk_stops_mid_window(dut):
     cocotb.start_soon(stop_late_in_a_window())
     started, finished = await bench.trim()
     bench.expect_search(started, finished, error=True)
-    dead = [window.dead for window in bench.windows]
+    dead = [bench.lost(window) for window in bench.windows]
     assert stopped and dead == [index >= stopped[0] for index in range(len(dead))], f"dead windows {dead}"
 
 
@@ -401,3 +424,115 @@ async def code_in_before_and_after(dut):
     await bench.cycles(4)
     bench.expect_idle(0b000001, "after the power cycle")
     await bench.expect_follows([0b110011, code], "after the power cycle")
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def start_held_through_reset(dut):
+    bench = Bench(dut, TABLES[FIRST_TABLE])
+    code_in = 0b011001
+
+    def launched(since):
+        return [change for change in bench.transitions("busy", since) if change[1] == "1"]
+
+    # start high before reset and after it
+    await bench.power_up(code_in=code_in, start=1)
+    await bench.cycles(400)
+    bench.expect_idle(code_in, "start held through reset")
+    assert not launched(0) and not bench.windows, "a start held through reset launched a search"
+
+    # start rising while reset is low
+    dut.start.value = 0
+    dut.rst_n.value = 0
+    await bench.cycles(2)
+    dut.start.value = 1
+    await bench.cycles(2)
+    dut.rst_n.value = 1
+    await bench.cycles(400)
+    bench.expect_idle(code_in, "start raised in reset")
+    assert not launched(0), "a start raised in reset launched a search"
+
+    # the first rising edge after reset
+    dut.start.value = 0
+    await bench.cycles(4)
+    started, finished = await bench.trim()
+    bench.expect_search(started, finished)
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def code_zero_counted(dut):
+    # slow_hot's codes 0 and 1 lie at 2617.7 and 2597.8 MHz, so target 2598 belongs to code 1
+    bench = Bench(dut, trimtable.read_table(ROOT / "tests" / "cases" / "trim_tables" / "slow_hot.csv"), target=2598)
+    await bench.power_up()
+    started, finished = await bench.trim()
+    code, windows = bench.expect_search(started, finished)
+    assert code == 1, f"code {code} from {windows}"
+
+    # Code 1 reads 2597 or 2598 there with the window's phase, so a kept bit 0 can hide the path above.
+    # Whole-MHz codes 1 and 0 read 2809 or 2810 and 2819 or 2820, so no bit is kept at either target.
+    bench.use_band(WHOLE_MHZ_BAND)
+    for target, nearest in ((2811, 1), (2818, 0)):
+        bench.target = target
+        dut.target.value = target
+        started, finished = await bench.trim()
+        code, windows = bench.expect_search(started, finished)
+        assert [trial for trial, _ in windows] == [32, 16, 8, 4, 2, 1, 0] and code == nearest, \
+            f"target {target}: code {code} from {windows}"
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def div_clk_gap_in_window(dut):
+    bench = Bench(dut, TABLES[FIRST_TABLE])
+    await bench.power_up()
+
+    # 1 us without div_clk from 3 us into the second window
+    async def pause():
+        await bench.window_started(1)
+        await Timer(3, "us")
+        bench.stop_clock()
+        await Timer(1, "us")
+        bench.restart_clock()
+
+    cocotb.start_soon(pause())
+    started, finished = await bench.trim()
+    bench.expect_search(started, finished, error=True)
+    lost = [bench.lost(window) for window in bench.windows]
+    assert lost == [index == 1 for index in range(len(lost))], f"lost windows {lost}"
+    raised = [moment for moment, value in bench.transitions("error", started) if value == "1"]
+    assert raised and bench.windows[1].stop_fs < raised[0] < bench.windows[2].start_fs, f"error rose at {raised}"
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def residual_limit(dut):
+    # 2508 leaves code 32 exactly 8 counts off, the most a correct search may leave, and 2509 leaves 9
+    bench = Bench(dut, STEP_BAND)
+    await bench.power_up()
+    for target, error in ((2508, False), (2509, True)):
+        bench.target = target
+        dut.target.value = target
+        started, finished = await bench.trim()
+        code, windows = bench.expect_search(started, finished, error=error)
+        assert code == 32 and windows[-1] == (32, 2500), f"target {target}: code {code} from {windows}"
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def tune_ready_falls(dut):
+    bench = Bench(dut, TABLES[FIRST_TABLE])
+    await bench.power_up()
+
+    # tune_ready low for 10 reference cycles inside the third window
+    fell = []
+
+    async def drop():
+        await bench.window_started(2)
+        await Timer(2, "us")
+        await FallingEdge(dut.clk_ref)
+        dut.tune_ready.value = 0
+        fell.append(now())
+        await bench.cycles(10)
+        dut.tune_ready.value = 1
+
+    cocotb.start_soon(drop())
+    started, finished = await bench.trim()
+    bench.expect_search(started, finished, error=True, tune_fell=True)
+    raised = [moment for moment, value in bench.transitions("error", started) if value == "1"]
+    assert fell and raised and 0 < raised[0] - fell[0] <= 4 * REFERENCE_FS, f"error rose at {raised}, tune_ready fell at {fell}"
