@@ -1,6 +1,6 @@
 """Writes build/extracted/core_wiring.spice, the core as drawn: the devices and nets that the kit's KLayout
-deck extracts from build/gds/core.gds, the isolbox wells put back on vdd, and the wiring capacitance that
-Magic finds between those nets.
+deck extracts from build/gds/core.gds, the isolbox wells put back on vdd once their rings are traced to it,
+and the wiring capacitance that Magic finds between those nets.
 
 Magic can't extract the kit's isolbox as a device, so the core carries this netlist as its own extraction.
 """
@@ -86,19 +86,13 @@ def labelled(net):
     return bool(net.name) and not net.name.startswith("$")
 
 
-def schematic_fingers():
-    """Finger counts of the schematic's MOS sizes, which the deck's netlist does not carry."""
-    fingers = {}
-    for block in lvs_core.BLOCKS:
-        for line in (ROOT / "circuits" / f"{block}.spice").read_text().splitlines():
-            words = dict(word.split("=") for word in line.split("$")[0].split() if "=" in word)
-            if line.startswith("XM"):
-                size = (round(float(words["w"][:-1]), 3), round(float(words["l"][:-1]), 3))
-                fingers[size] = words.get("ng", "1")
-    return fingers
-
-
 def main():
+    # We put each isolbox's nBuLay on vdd below, so every isolated well's ring must reach vdd. An open ring
+    # is a net the deck drops, which would otherwise stop the metal search with a puzzling message.
+    _, failures = lvs_core.ring_failures(GDS)
+    if failures:
+        sys.exit("\n".join(failures))
+
     layout = db.Layout()
     layout.read(str(GDS))
     _, database = lvs_core.run(ROOT / "build" / "extracted" / "lvs")
@@ -118,7 +112,7 @@ def main():
             sys.exit(f"{net} at ({x}, {y}) is on the labelled net {found.name}")
         names[found.cluster_id] = net
 
-    # the deck leaves each isolbox's nBuLay on a net of its own; it is drawn on vdd
+    # the deck leaves each isolbox's nBuLay on a net of its own; its ring was traced to vdd above
     for device in circuit.each_device():
         if device.device_class().name == "isolbox":
             names[device.net_for_terminal(device.device_class().terminal_id("I")).cluster_id] = "vdd"
@@ -132,7 +126,6 @@ def main():
         sys.exit(f"ports without a label in the layout: {missing}")
 
     # devices as drawn, in the kit's subcircuit form; merged unit capacitors are written out one by one
-    fingers = schematic_fingers()
     lines = ["* core as drawn: devices and nets from build/gds/core.gds, with Magic's wiring capacitance",
              f".subckt core {' '.join(ports)}"]
     count = 0
@@ -143,10 +136,9 @@ def main():
         count += 1
         if kind.startswith("sg13_lv"):
             size = (round(value["W"], 3), round(value["L"], 3))
-            if size not in fingers:
-                sys.exit(f"a drawn {kind} of w={size[0]}u l={size[1]}u has no size in the schematic")
             lines.append(f"XM{count} {terminal['D']} {terminal['G']} {terminal['S']} {terminal['B']} {kind} "
-                         f"w={size[0]:g}u l={size[1]:g}u ng={fingers[size]} as={value['AS']:g}p ad={value['AD']:g}p "
+                         f"w={size[0]:g}u l={size[1]:g}u ng={lvs_core.fingers(device)} "
+                         f"as={value['AS']:g}p ad={value['AD']:g}p "
                          f"ps={value['PS']:g}u pd={value['PD']:g}u")
         elif kind == "cap_cmim":
             for unit in range(round(value["m"])):
@@ -156,7 +148,7 @@ def main():
             lines.append(f"XR{count} {terminal[kind + '_1']} {terminal[kind + '_2']} {terminal[kind + '_sub']} {kind} "
                          f"w={value['w']:g}u l={value['l']:g}u")
         elif kind == "isolbox":
-            # The deck joins the well's nBuLay to no layer; its ring contacts are drawn on vdd.
+            # The deck joins the well's nBuLay to no layer; its ring was traced to vdd first.
             half = value["p"] / 4
             side = math.sqrt(max(half * half - value["a"], 0.0))
             lines.append(f"XI{count} {terminal['S']} vdd {terminal['Bn']} isolbox "
