@@ -203,24 +203,11 @@ def operating_point(log):
     raise measure.MeasureError(f"{log}: no operating point printed")
 
 
-def device(netlist, drain, gate, source):
-    """Instance parameters of the one sg13_lv_nmos with the given drain, gate and source nets."""
-    found = []
-    for line in pathlib.Path(netlist).read_text().splitlines():
-        fields = line.split("$")[0].split()
-        if fields and fields[0][0].lower() == "x" and "sg13_lv_nmos" in fields:
-            nodes = [node.rsplit(".", 1)[-1] for node in fields[1:5]]
-            if nodes[:3] == [drain, gate, source]:
-                found.append(" ".join(field for field in fields if "=" in field))
-    if len(found) != 1:
-        raise spicerun.SimulationError(f"{len(found)} devices from {drain} to {source} with gate {gate}, need one")
-    return found[0]
-
-
 def flicker_deck(header, netlist, operating):
     """The gain device and a tail device alone at the core's operating point, drain-current noise."""
     tank, source, vbn = operating
-    gain, tail = device(netlist, "vdd", "tank_p", "source_p"), device(netlist, "source_p", "vbn", "vss")
+    gain = spicerun.find_device(netlist, "vdd", "tank_p", "source_p")
+    tail = spicerun.find_device(netlist, "source_p", "vbn", "vss")
     lines = [
         "* model: flicker corner of the active devices",
         f".include {header}",
@@ -565,16 +552,18 @@ def write_curve(path, item, device_spectra, celsius):
 # Flicker upconversion
 
 # Series gate voltages that stand for each source's slow threshold fluctuation: the tails' shared bias
-# line, a tail device and a gain device of the p side. The gain device moves the tone least, so it gets
-# the largest step that still reads linear and comes last, furthest from the start-up's residue.
-SOURCE_STEPS = {"line": 2e-3, "tail": 2e-3, "gain": 4e-3}
-# Each source steps +1, -1 and +2 times its step. A plateau with every source at zero opens the run and
-# follows each group, so the start-up's slow residue is taken out by interpolation. The opening plateau
-# is the long one, since 34 ns after the kick the tone still moved by 14 kHz between its window's halves.
+# line, a tail device and a gain device of the p side. One tail alone unbalances the pair, which adds a
+# shift even in the voltage (3 kHz/mV^2 at fast_cold, 8% of the linear shift at 2 mV), so the tail and
+# line steps are 1 mV. The gain device moves the tone least and reads linear at 4 mV.
+SOURCE_STEPS = {"line": 1e-3, "tail": 1e-3, "gain": 4e-3}
+# Each source steps +1, -1 and +2 times its step, and plateaus with every source at zero open the run
+# and follow each group, so the start-up's slow residue is taken out by interpolation. The opening
+# plateau is the long one, since 34 ns after the kick the tone still moved by 14 kHz between its
+# window's halves.
 SOURCE_PATTERN = (1, -1, 2)
-# A small step moves the amplitude by a few percent, which settles with the envelope in a few ns and
-# pulls the varactor's gate bias with GATE_TAU; 3 GATE_TAU leaves 5% of that pull, about 1 kHz.
-SOURCE_SETTLE = 3 * spicerun.GATE_TAU
+# A line step overshoots and relaxes with about 6 ns (slow_hot), so an envelope's settling time leaves
+# a few percent of the last step in a reading, where 15 ns left about 10%.
+SOURCE_SETTLE = spicerun.ENVELOPE_SETTLE
 SOURCE_PLATEAU = SOURCE_SETTLE + spicerun.WINDOW
 # a step's two signs agree and its double doubles the shift within this share
 LINEARITY = 0.1

@@ -22,6 +22,12 @@ ENABLE_CODE = 0
 ENABLE_VTUNE = [1.0, 0.2]
 T_ENABLE_EDGE = 5e-9
 ENABLE_STOP = 300e-9
+# power-up: supply, reference and rails ramped in 10 us with en tied high, then the macro started with
+# the gate bias where the ramp leaves it once the tails carry 90% of their current
+RAMP = 10e-6
+TAILS_UP = 0.9
+POWERUP_VTUNE = 1.0
+POWERUP_STOP = 150e-9
 
 # the gate current's path: the bias block's filter resistor, then one gate resistor a side
 FILTER = ("replica", "ivar")
@@ -161,6 +167,78 @@ def enable_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def powerup_deck(header, netlist):
+    """Bias and core (tails off) from a supply ramp with en tied high; two copies of the core's tails,
+    drains on the supply, load the tails' bias line and show when the tank would start."""
+    tail = spicerun.find_device(netlist, "source_p", "vbn", "vss")
+    ramp = f"pwl(0 0 {RAMP:g} {{vdd}})"
+    return "\n".join([
+        "* tuning bias settling from supply power-up",
+        f".include {header}",
+        f".include {netlist}",
+        f"Vdd vdd 0 {ramp}",
+        f"Iref vdd iref pwl(0 0 {RAMP:g} 50u)",
+        "Rref iref 0 1meg",
+        "Cref iref 0 0.5p",
+        "Ren vdd en 1k",
+        "Vtune vtune_drive 0 0.6",
+        "Rtune vtune_drive vtune 1k",
+        "Xcoil tank_p tank_n vdd coil",
+        "Xbias iref en vbn vbf vbb vbd ivar vcm vdd 0 bias",
+        "Xcore tank_p tank_n vtune ivar 0 0 0 0 0 0 0 vdd 0 core",
+        "* the core's tails as a load on their bias line",
+        "Vtails vdd tails 0",
+        f"XMtail_p tails vbn 0 0 sg13_lv_nmos {tail}",
+        f"XMtail_n tails vbn 0 0 sg13_lv_nmos {tail}",
+        "* bias lines as loaded in the macro",
+        "XWvar ivar 0 cparasitic c=20f",
+        "XWbn vbn 0 cparasitic c=30f",
+        "XWtune vtune 0 cparasitic c=20f",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(xcore.xvaractor.gate_p) v(xcore.xvaractor.gate_n) i(Vtails)",
+        f"tran 200n {SETTLE_STOP:g} 0 1u",
+        "let gate_p = v(xcore.xvaractor.gate_p)",
+        "let gate_n = v(xcore.xvaractor.gate_n)",
+        "let tails = i(Vtails)",
+        "wrdata powerup.txt gate_p gate_n tails",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def powerup_oxide_deck(header, netlist, gate_bias):
+    """The macro with en tied high, started at vtune 1.0 V with the gate bias held where the power-up
+    leaves it when the tails come up; the filter then charges on its own."""
+    gate_p, gate_n, channel = (f"v({VARACTOR}.{node})" for node in ("gate_p", "gate_n", "channel"))
+    step = f"{spicerun.STEP * 1e12:g}p"
+    return "\n".join([
+        "* varactor oxide from power-up",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'circuits/skirttrim.spice'}",
+        f".options {spicerun.OPTIONS}",
+        f".param code={ENABLE_CODE} tune={POWERUP_VTUNE:g}",
+        *spicerun.macro_bench(),
+        f".ic v(xdut.ivar)={gate_bias:.6g}",
+        "* kick: 0.3 pC into the tank",
+        "Ikick xdut.tank_n xdut.tank_p pulse(0 1m 0.1n 0.1n 0.1n 0.1n 1)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {gate_p} {gate_n} {channel}",
+        f"tran {step} {POWERUP_STOP:g} 0 {step}",
+        f"let oxide_p = {gate_p} - {channel}",
+        f"let oxide_n = {gate_n} - {channel}",
+        "wrdata powerup_oxide.txt oxide_p oxide_n",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 def supply_deck(header, netlist):
     """Bias and core (tails off) at their operating point with the supply swept over the specification's range."""
     return "\n".join([
@@ -221,11 +299,11 @@ def gate_current(folder, header, netlist):
     return currents
 
 
-def enable_oxide(path):
+def enable_oxide(path, edge=T_ENABLE_EDGE, stop=ENABLE_STOP):
     """Largest |gate - channel| of either varactor from the enable edge to the end of the run."""
     wave = measure.read_wrdata(path, ["oxide_p", "oxide_n"])
-    after = wave["time"] >= T_ENABLE_EDGE
-    if wave["time"][-1] < 0.99 * ENABLE_STOP or after.sum() < 100:
+    after = wave["time"] >= edge
+    if wave["time"][-1] < 0.99 * stop or after.sum() < 100:
         raise measure.MeasureError(f"{path}: the run from enable stops at {wave['time'][-1]:g} s")
     return max(measure.peak_magnitude(wave["time"][after], wave[side][after]) for side in ("oxide_p", "oxide_n"))
 
@@ -276,6 +354,19 @@ def main():
     worst, index = measure.greatest(oxide)
     print(f"enable_oxide_v = {worst:.3f}")
     print(f"enable_oxide_vtune = {ENABLE_VTUNE[index]:g}")
+
+    spicerun.run(folder / "powerup", powerup_deck(header, netlist), name="powerup")
+    wave = measure.read_wrdata(folder / "powerup" / "powerup.txt", ["gate_p", "gate_n", "tails"])
+    settle = noise.settling_time(wave["time"], [wave["gate_p"], wave["gate_n"]], 0.0, SETTLE_TOLERANCE)
+    tails_up = noise.first_reaching(wave["time"], wave["tails"], TAILS_UP)
+    gate_bias = float(np.interp(tails_up, wave["time"], (wave["gate_p"] + wave["gate_n"]) / 2))
+    print(f"powerup_settle_us = {settle * 1e6:.1f}")
+    print(f"powerup_tails_up_us = {tails_up * 1e6:.2f}")
+    print(f"powerup_gate_at_tails_v = {gate_bias:.4f}")
+    print(f"powerup_gate_final_v = {(wave['gate_p'][-1] + wave['gate_n'][-1]) / 2:.4f}")
+
+    spicerun.run(folder / "powerup_oxide", powerup_oxide_deck(header, netlist, gate_bias), name="powerup_oxide")
+    print(f"powerup_oxide_v = {enable_oxide(folder / 'powerup_oxide' / 'powerup_oxide.txt', 0.0, POWERUP_STOP):.3f}")
 
     spicerun.run(folder / "supply", supply_deck(header, netlist), name="supply")
     sweep = measure.read_wrdata(folder / "supply" / "supply.txt", ["gate_bias"], scale="v-sweep")

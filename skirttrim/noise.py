@@ -81,3 +81,19 @@ def window_mean(time, signal, start, stop):
     t = np.concatenate([[start], time[inside], [stop]])
     s = np.concatenate([[np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]])
     return float(np.sum((s[1:] + s[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def first_reaching(time, signal, fraction):
+    """Time at which a rising signal first reaches the given fraction of its final value."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.shape != signal.shape or (np.diff(time) <= 0).any():
+        raise MeasureError("time must be 1-D and increasing, with a signal as long")
+    if not (np.isfinite(signal).all() and 0 < fraction < 1):
+        raise MeasureError("the signal must be finite and the fraction between 0 and 1")
+    level = fraction * signal[-1]
+    if not signal[-1] > 0 or signal[0] >= level:
+        raise MeasureError(f"the signal does not rise to {fraction:.0%} of its final {signal[-1]:g}")
+    above = int(np.argmax(signal >= level))
+    t0, t1, v0, v1 = time[above - 1], time[above], signal[above - 1], signal[above]
+    return float(t0 + (t1 - t0) * (level - v0) / (v1 - v0))

@@ -313,6 +313,24 @@ def differences(folder, header, netlist, codes, plateaus, pairs, temperature=Non
     return values
 
 
+def find_device(netlist, drain, gate, source, model="sg13_lv_nmos"):
+    """Instance parameters of the one device of the model with the given drain, gate and source nets.
+
+    Nets are matched by their last name, so a device of the flat drawn core (xpair.source_p) is found as
+    readily as one inside its block.
+    """
+    found = []
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0].lower() == "x" and model in fields:
+            nodes = [node.rsplit(".", 1)[-1] for node in fields[1:5]]
+            if nodes[:3] == [drain, gate, source]:
+                found.append(" ".join(field for field in fields if "=" in field))
+    if len(found) != 1:
+        raise SimulationError(f"{len(found)} devices from {drain} to {source} with gate {gate}, need one")
+    return found[0]
+
+
 def mismatch_header(header, seed, path):
     """A copy of the corner's header with the kit's mismatch sections and its own seed, written to path."""
     text = pathlib.Path(header).read_text()

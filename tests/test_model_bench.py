@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from skirttrim.measure import MeasureError, trapezoidal_tone
-from skirttrim.spicerun import SimulationError
+from skirttrim.spicerun import SimulationError, find_device
 
 import scriptload
 
@@ -92,10 +92,10 @@ def test_device_is_found_by_its_nets(tmp_path):
         "XM15 vdd tank_p xpair.source_p xpair.source_p sg13_lv_nmos w=308u l=0.13u ng=28",
         "XMfp vdd tank_p fol_p vss sg13_lv_nmos w=10u l=0.13u ng=2",
     ]) + "\n")
-    assert BENCH.device(netlist, "vdd", "tank_p", "source_p") == "w=308u l=0.13u ng=28"
-    assert BENCH.device(netlist, "source_p", "vbn", "vss") == "w=275u l=0.5u ng=55"
+    assert find_device(netlist, "vdd", "tank_p", "source_p") == "w=308u l=0.13u ng=28"
+    assert find_device(netlist, "source_p", "vbn", "vss") == "w=275u l=0.5u ng=55"
     with pytest.raises(SimulationError):
-        BENCH.device(netlist, "vdd", "tank_n", "source_n")
+        find_device(netlist, "vdd", "tank_n", "source_n")
 
 
 def core_netlist(path, devices):

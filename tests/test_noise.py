@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from skirttrim.measure import MeasureError, read_wrdata
-from skirttrim.noise import BOLTZMANN, density_at, equivalent_resistance, settling_time, window_mean
+from skirttrim.noise import BOLTZMANN, density_at, equivalent_resistance, first_reaching, settling_time, window_mean
 
 import scriptload
 
@@ -247,3 +247,21 @@ def test_enable_oxide_of_a_short_run_fails(tmp_path):
     (tmp_path / "garbled.txt").write_text("time oxide_p\n0 0.1\n")
     with pytest.raises(MeasureError):
         bench.enable_oxide(tmp_path / "garbled.txt")
+
+
+def test_first_reaching_a_fraction_of_the_final_value():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = 2.0 * (1 - np.exp(-time / 1e-6))
+    expected = -1e-6 * np.log(1 - 0.9 * (1 - np.exp(-10)))
+    assert first_reaching(time, signal, 0.9) == pytest.approx(expected, rel=1e-3)
+    assert first_reaching(time, signal, 0.5) == pytest.approx(-1e-6 * np.log(1 - 0.5 * (1 - np.exp(-10))), rel=1e-3)
+
+
+def test_first_reaching_needs_a_rising_signal():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        first_reaching(time, np.ones(11), 0.9)
+    with pytest.raises(MeasureError):
+        first_reaching(time, -time, 0.9)
+    with pytest.raises(MeasureError):
+        first_reaching(time, np.full(11, np.nan), 0.9)
