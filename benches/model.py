@@ -561,10 +561,12 @@ SOURCE_STEPS = {"line": 1e-3, "tail": 1e-3, "gain": 4e-3}
 # plateau is the long one, since 34 ns after the kick the tone still moved by 14 kHz between its
 # window's halves.
 SOURCE_PATTERN = (1, -1, 2)
-# A line step overshoots and relaxes with about 6 ns (slow_hot), so an envelope's settling time leaves
-# a few percent of the last step in a reading, where 15 ns left about 10%.
-SOURCE_SETTLE = spicerun.ENVELOPE_SETTLE
-SOURCE_PLATEAU = SOURCE_SETTLE + spicerun.WINDOW
+# A line step overshoots and relaxes with about 6 ns (slow_hot), so 18 ns leaves a few percent of the
+# last step in a reading, where 15 ns left about 10%. No envelope ripple showed in 12 ns windows at
+# fast_cold, and 8 ns still holds 19 cycles.
+SOURCE_SETTLE = 18e-9
+SOURCE_WINDOW = 8e-9
+SOURCE_PLATEAU = SOURCE_SETTLE + SOURCE_WINDOW
 # a step's two signs agree and its double doubles the shift within this share
 LINEARITY = 0.1
 
@@ -656,7 +658,7 @@ def source_shifts(path):
     wave = measure.read_wrdata(path, ["tank"])
     readings = []
     for (_, stop), (name, multiple) in zip(source_times(), source_plateaus()):
-        start = stop - spicerun.WINDOW
+        start = stop - SOURCE_WINDOW
         step = measure.trapezoidal_step(wave["time"], start, stop)
         whole, first, second = (measure.trapezoidal_tone(value, step)
                                 for value in measure.settled_halves(wave["time"], wave["tank"], start, stop))

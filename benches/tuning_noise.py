@@ -21,7 +21,8 @@ SUPPLY = (1.14, 1.26)
 ENABLE_CODE = 0
 ENABLE_VTUNE = [1.0, 0.2]
 T_ENABLE_EDGE = 5e-9
-ENABLE_STOP = 300e-9
+# the oxide peaks as the swing overshoots, about 33 ns after enable at slow_cold, and holds within 2 mV of that
+ENABLE_STOP = 150e-9
 # power-up: supply, reference and rails ramped in 10 us with en tied high, then the macro started with
 # the gate bias where the ramp leaves it once the tails carry 90% of their current
 RAMP = 10e-6

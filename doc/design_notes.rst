@@ -542,3 +542,56 @@ with the transient (signoff sim of the model bench at commits 0280ae9 and 0c926a
 0.445, 0.412 and 0.451 dB at typical, slow_hot and fast_cold; the scaled bench in CI (commit c2a7d12) read
 0.504, 0.46 and 0.559 dB. The row keeps its margin either way, and the 0.5 dB stretch is missed at typical
 and fast_cold only with the scaled amplitude.
+
+Flicker corner measured, not borrowed
+-------------------------------------
+Both tanks used to get the gain device's drain-noise corner (5.2 to 5.9 MHz) as Leeson's fc. That corner
+is only an upper bound, and the tuning penalty is worst with no corner at all, so the penalty row passed on
+an assumption. The model bench now measures the upconversion. Each slow source gets a small PWL voltage in
+series with its gate (a gain device, a tail device and the line that feeds both tails), stepped through
+plateaus of +1, -1 and +2 steps in one settled transient of each tank, and the tone's shift gives df/dv.
+Each source then adds S(fm) (df/dv)^2/(2 fm^2), with S the gate-referred density of the device at its
+operating point (S_id/gm^2 from .noise) or the line's own .noise density in the enabled macro.
+
+The first measurement (signoff sim of the model bench at slow_hot, schematic bias) showed the line at
+26 nV/rtHz at 100 kHz, moving the tone by 169 MHz/V at code 19 and 0.662 V. The line alone made 98.7% of
+the upconverted term, a Leeson corner of 2.1 MHz, and the varactor tank's line and tail sensitivities were
+22 to 31% above the fixed tank's, because the varactor turns the tails' amplitude noise into phase. So the
+line set the close-in noise and added to the penalty. The line is now filtered (next note).
+
+Two traps showed in the plateaus. A line or tail step overshoots and relaxes with about 6 ns, so 15 ns of
+settling left about 10% of the previous step in a reading and the two signs read up to 15% apart; the
+plateaus now settle 18 ns. One tail alone unbalances the pair, which adds a shift even in the voltage, about
+3 kHz/mV^2 at fast_cold against 78 kHz/mV for the linear part, so its 2 mV step read the two signs 16%
+apart; the tail and line steps are now 1 mV. A run with the core mirrored (slow_hot, code 19, 0.660 V, one
+transient each side) read -22.71 and +79.35 MHz/V for the p side's gain and tail devices and -22.74 and
++82.20 MHz/V for the n side's, so the bench steps the p side and counts each device twice.
+
+The gate-referred density is taken at the operating point, although the gain device swings through cutoff
+and the kit's flicker model is not purely a threshold shift. The figures rest on that assumption.
+
+Tails' bias line filtered
+-------------------------
+vbn came from the reference's short devices (two 5 um^2 fingers against the tails' 137 um^2), so it carried
+26 nV/rtHz at 100 kHz and 12 nV/rtHz at 1 MHz. A filter of 1 Mohm of rppd into 70 pF of cap_cmim (70 us)
+now sits between the reference and the tails. Its resistor's own noise, about 3 nV/rtHz at 100 kHz behind
+the capacitor, is the largest part left. A filter on the tails' gates cannot be charged at enable within
+the start-up row, so the vbn reference and its own PMOS master run while en is low (105 uA more from vdd
+while disabled), the filter stays charged, and en switches the tail gates. For about 140 ns after en rises
+the gates charge from vbnref directly, and only then are they switched onto the filter. Fed from the filter
+at once, the empty gates (about 2.5 pF) would pull it down 14 mV for a whole time constant.
+
+With the filter in, the model bench at slow_hot read a measured Leeson corner of 45 kHz at the phase-noise
+point (code 19), shared about equally by the line and the tail devices, and -120.89 dBc/Hz at 1 MHz
+against -113.85 dBc/Hz with the device corner. The chain at slow_hot read t90 of 22.0 and 41.1 ns at codes
+0 and 63 (signoff sim runs, schematic bias).
+
+Varactor oxide from power-up
+----------------------------
+With en tied high and the supply ramped in 10 us, the tails used to come up with the supply while the gate
+bias still charged its 42 us filter. At slow_cold the tails reached 90% of their current 9.2 us into the
+ramp, with the gates at 0.080 V against 1.115 V settled, and a run of the macro started there at vtune
+1.0 V read 1.623 V across the varactor oxide. With the tails behind their own 70 us filter they reach 90%
+350 us into the ramp, when the gates are within 1.1 mV of their bias, and the same run reads 0.661 V
+(tuning-noise bench, slow_cold, signoff sim runs before and after). The gates settle within 4 mV 288 us
+into the ramp at slow_cold.

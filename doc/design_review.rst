@@ -216,3 +216,92 @@ schematic at the corners and at crossed corners.
      - low
      - None on the schematic.
      - The power row on the extracted core.
+
+Review of the landed macro
+--------------------------
+
+Once every row of the specification was built and met, a review read the netlists, the layout script
+and its extraction, the model and the trim logic, and ran cases of its own on the drawn core's
+extraction. It confirmed the model's arithmetic and the core's 'tool:' lvs item. Two of its cases (the
+bank's linearity and the two halves of the drawn core) are taken up with the bank's redesign and are
+still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The tuning penalty passed only because both tanks were given the gain device's drain-noise corner
+       (5.25 MHz at slow_hot). With no corner the worst printed point read 1.27 dB against 1 dB.
+     - high
+     - The upconversion is measured. Each slow source (a gain device, a tail device and the tails' bias
+       line) gets a small series gate voltage in settled transients of each tank, and its frequency
+       sensitivity times its gate-referred .noise density gives its term. The penalty is a model
+       function with known-answer tests. The tails' bias line, which set the close-in noise, is
+       filtered.
+     - The model bench's ``*_fc_khz`` and ``*_share_*_pct`` figures at the points that decide each row,
+       for both tanks, at every corner; ``pn_1mhz_device_fc_dbc`` and ``penalty_100k_fc0_db`` print the
+       two bounds. The tuning_penalty row is not met and is listed as open.
+   * - The drawn bank is not monotonic (19 to 20 steps back by 2 LSB at typical) and its carry steps set
+       the worst trim residual, so the drift row fails at the ss and bcs crossing.
+     - high
+     - Not repaired yet. The bank is drawn again with loading that scales with each bit.
+     - Listed as open (crossing_drift and bank_linearity).
+   * - The two halves of the drawn core differ (side_n0 30.1 fF against 20.5 fF, source_n 113.1 fF
+       against 109.5 fF).
+     - medium
+     - Not repaired yet, with the bank.
+     - Listed as open (bank_linearity).
+   * - Settling from power-up was never measured, and the varactor oxide from power-up with the tank
+       running was not known.
+     - high
+     - The tails' bias now comes up through its own 70 us filter, slower than the varactor gates' 42 us,
+       so the tank reaches full swing only once the gates are at their bias. The datasheet states the
+       power-up order.
+     - ``tuning_noise.powerup_settle_us`` at every corner and the project's powerup_oxide row (at most
+       1.5 V), from a 10 us supply ramp with en tied high.
+   * - A start held high through reset launched a search after reset and lost code_in.
+     - medium
+     - Only a rising edge of start seen after reset launches a search.
+     - cocotb case ``start_held_through_reset``.
+   * - Code 0 was never counted, so a target between codes 0 and 1 ended up to 19.7 MHz off.
+     - medium
+     - When no bit is kept, the last window counts code 0.
+     - cocotb case ``code_zero_counted``.
+   * - A 1 us gap of div_clk inside a window counted short and ended a search 67 MHz off with error low.
+     - high
+     - div_clk is watched from the reference domain through every window, and each window's count is
+       cleared through a synchronised request.
+     - cocotb case ``div_clk_gap_in_window``.
+   * - A target that no code reaches ended on a rail code with error low, and tune_ready falling during a
+       search was ignored. The plan's eight windows and 70 us disagreed with the logic's seven.
+     - medium
+     - error rises when the kept code's count lies more than 8 counts from the target (half the largest
+       step the bank may have, plus one count) and when tune_ready falls. The documents say seven windows
+       and about 60 us, as the logic does.
+     - cocotb cases ``target_above_band``, ``target_below_band``, ``residual_limit`` and
+       ``tune_ready_falls``.
+   * - The LVS stand-in never checked that the isolated wells' rings reach vdd, and the extraction copied
+       finger counts from the schematic.
+     - medium
+     - ``make lvs`` traces each ring's contacts through the metal stack to the vdd pin and compares every
+       device's drawn fingers with the schematic's; the extraction reads them from the layout.
+     - tests/test_layout_lvs.py, with a drawn case whose rings are left open, which must be reported.
+   * - The divider's CML tail margin was 27.7 mV at slow_hot and 25.1 mV at the ss, bcs, 85 C crossing,
+       against the plan's 50 mV, and no row judged it.
+     - medium
+     - The divider is resized.
+     - The project's cml_margin row, ``chain.cml_margin_mv`` at least 50 mV at every corner.
+   * - The loaded Q left out the oscillating pair's reactance (about 10% low at slow_hot), and F, the
+       small-signal factor at the operating point, was set beside the plan's large-signal F.
+     - low
+     - The pair's fitted inductance and capacitance enter the tank's phase slope. F is printed as
+       ``budget_small_signal_f``.
+     - tests of the model bench and the printed budget.
+   * - After a vtune step the gate bias relaxes with the filter's 42 us, which the datasheet left out.
+     - low
+     - The datasheet states it.
+     - The datasheet's section on tuning.
