@@ -552,20 +552,21 @@ def write_curve(path, item, device_spectra, celsius):
 # Flicker upconversion
 
 # Series gate voltages that stand for each source's slow threshold fluctuation: the tails' shared bias
-# line, a tail device and a gain device of the p side. One tail alone unbalances the pair, which adds a
-# shift even in the voltage (3 kHz/mV^2 at fast_cold, 8% of the linear shift at 2 mV), so the tail and
-# line steps are 1 mV. The gain device moves the tone least and reads linear at 4 mV.
-SOURCE_STEPS = {"line": 1e-3, "tail": 1e-3, "gain": 4e-3}
+# line, a tail device and a gain device of the p side. One tail alone unbalances the pair, so its shift
+# bends with the voltage (3.5 kHz/mV^2 against a slope of 56 kHz/mV in the fixed tank at fast_cold, where
+# 1 mV read the two signs 12% apart), and its step is 0.5 mV. The line moves both tails alike and reads
+# linear at 1 mV. The gain device moves the tone least and reads linear at 4 mV.
+SOURCE_STEPS = {"line": 1e-3, "tail": 0.5e-3, "gain": 4e-3}
 # Each source steps +1, -1 and +2 times its step, and plateaus with every source at zero open the run
 # and follow each group, so the start-up's slow residue is taken out by interpolation. The opening
 # plateau is the long one, since 34 ns after the kick the tone still moved by 14 kHz between its
 # window's halves.
 SOURCE_PATTERN = (1, -1, 2)
 # A line step overshoots and relaxes with about 6 ns (slow_hot), so 18 ns leaves a few percent of the
-# last step in a reading, where 15 ns left about 10%. No envelope ripple showed in 12 ns windows at
-# fast_cold, and 8 ns still holds 19 cycles.
+# last step in a reading, where 15 ns left about 10%. The window averages the envelope's ripple, which
+# moved 8 ns windows' halves by up to 8 kHz at typical.
 SOURCE_SETTLE = 18e-9
-SOURCE_WINDOW = 8e-9
+SOURCE_WINDOW = spicerun.WINDOW
 SOURCE_PLATEAU = SOURCE_SETTLE + SOURCE_WINDOW
 # a step's two signs agree and its double doubles the shift within this share
 LINEARITY = 0.1

@@ -8,7 +8,8 @@ inversion-mode MOS varactor. The bank places the band once, at production test, 
 (trim_search) counts the divided clock against the reference and picks the code. The varactor then only
 tracks drift over temperature and supply, so K0 stays below 75 MHz/V and the tuning path adds little FM
 noise. The varactor is AC-coupled to the tank, and its gates are biased from a quiet replica through a
-0.2 Mohm, 210 pF filter, which holds its C-V midpoint near a tuning voltage of 0.6 V. Source followers feed
+0.2 Mohm, 210 pF filter, which holds its C-V midpoint near a tuning voltage of 0.6 V. The tails' bias comes
+through a 1 Mohm, 70 pF filter of its own, so the reference's noise barely reaches the tone. Source followers feed
 a CML output buffer and a CML divide-by-8, whose output is the divided clock for the trim logic.
 
 The core (pair, tails, bank and varactor) is drawn by scripts/draw_core.py, and every transistor figure
@@ -34,7 +35,7 @@ Ports
      - 1.14 to 1.26 V; the coil's centre tap is on vdd
    * - en
      - in
-     - enables every current source; the varactor's gate bias runs while en is low
+     - enables every current source; the varactor's gate bias and the tails' bias reference run while en is low
    * - code0 to code5
      - in
      - bank code, CMOS levels; a higher code switches in more capacitance and lowers the tone
@@ -124,17 +125,35 @@ scripts/write_trim_tables.py.
 
 The phase-noise estimate is
 
-    L(fm) = 10 log10[(2FkT/P)(f0/(2 QL fm))^2 (1 + fc/fm) + S_v K0^2/(2 fm^2)]
+    L(fm) = 10 log10[(2FkT/P)(f0/(2 QL fm))^2 + sum of S_i(fm) (df/dv_i)^2/(2 fm^2) + S_v K0^2/(2 fm^2)]
 
-At each corner the model bench finds every code and tuning voltage that puts the tone at 2.40, 2.44 and 2.48 GHz, runs a
-settled transient there for the amplitude, an AC run of the disabled tank for its loss resistance Rp and
-loaded Q, and a .noise run of the enabled macro for the noise current into the tank (F is that over the
-tank loss's own 4kT/Rp) and for S_v, the noise of the varactor pair's common-mode gate-to-channel voltage.
-fc is the larger 1/f corner of the gain and tail devices at their operating point. K0 is the model's own
-slope. The tuning penalty compares the estimate at 100 kHz with that of the same tank with the varactor,
-its feed and its bias replaced by a cap_cmim of equal capacitance, at the same tone. That tank's loss, loaded
-Q and noise come from its own AC and .noise runs, and its amplitude is the varactor tank's scaled by the
+At each corner the model bench finds every code and tuning voltage that puts the tone at 2.40, 2.44 and
+2.48 GHz. At each of them it runs a settled transient for the amplitude, an AC run of the disabled tank for
+its loss resistance Rp and its loaded Q (with the oscillating pair's fitted reactance in the phase slope),
+and a .noise run of the enabled macro. That run gives the noise current into the tank (F is that over the
+tank loss's own 4kT/Rp, the small-signal noise factor at the operating point, not the large-signal factor
+of Leeson's equation), S_v, the noise of the varactor pair's common-mode gate-to-channel voltage, and the
+noise of the tails' bias line. K0 is the model's own slope.
+
+The middle term is the slow noise that the pair turns into phase. Each source (a gain device, a tail
+device, and the line that feeds both tails) gets a small voltage in series with its gate, stepped through
++1, -1 and +2 steps in one settled transient, and the tone's shift gives its sensitivity df/dv. S_i is the
+device's gate-referred noise (S_id/gm^2 from .noise at its operating point) or the line's own noise. The
+gate-referred density taken at the operating point is an assumption, since the gain device swings through
+cutoff and the kit's flicker model is not purely a threshold shift. Leeson's fc is printed as the corner
+that would carry the same term at 100 kHz. The sensitivities are measured at the point that decides each
+row, for each tank, and the two signs must agree and a doubled step double the shift within 10%. Where a
+source fails that, the phase_noise row takes the device's drain-noise corner as fc and the tuning_penalty
+row takes no corner, both of which the bench prints beside the rows at every point.
+
+The tuning penalty compares the estimate at 100 kHz with that of the same tank with the varactor, its feed
+and its bias replaced by a cap_cmim of equal capacitance, at the same tone. That tank's loss, loaded Q,
+noise and sensitivities come from its own runs, and its amplitude is the varactor tank's scaled by the
 ratio of their loss resistances, because the tails set the current into the tank.
+
+The noise of the reference current enters through the bias lines. The figures assume the bench's 50 uA
+from 1 Mohm and 0.5 pF, and a noisier reference raises the tails' line term, although the line's filter
+(1 Mohm into 70 pF) takes most of it out above a few kHz.
 
 At the worst point of each corner that run printed the terms below (model, from block runs of the
 extracted core).
@@ -222,23 +241,42 @@ fixed-capacitor tank drawn apart:
 .. image:: phase_noise.png
    :width: 70%
 
+Power-up and enable
+-------------------
+
+Two filters set the power-up: the varactor gates' bias (0.2 Mohm into 210 pF, 42 us) and the tails' bias
+(1 Mohm into 70 pF, 70 us). The tails come up through the slower one, so the tank reaches full swing only
+once the gates sit at their bias, and en may be tied high. With the supply, iref and en ramped together in
+10 us, the gates come within 4 mV of their bias after ``tuning_noise.powerup_settle_us`` (288 us at
+slow_cold), and the tails reach 90% of their current after ``tuning_noise.powerup_tails_up_us`` (350 us at
+slow_cold). A run of the macro started at code 0 and vtune 1.0 V with the gates where the ramp leaves them
+at that moment reads ``tuning_noise.powerup_oxide_v`` across the varactor oxide (0.661 V at slow_cold,
+against 1.5 V). These slow_cold figures come from a signoff sim run of the tuning-noise bench on the
+extracted core with the schematic bias; the other corners are in the results table.
+
+Both filters stay charged while en is low, because the gate-bias loop and the tails' bias reference run
+then (about 150 uA from vdd). Once the supply has been up for the settling time above, en starts the tank
+within the startup row's 100 ns. For about 140 ns after en rises the tails' gates charge from the
+reference directly, and then they are switched onto the filter.
+
 Trim procedure
 --------------
 
 The part is trimmed once, at 1.20 V and 27 C, and the code is stored by the tester for every later
 power-up. The steps are:
 
-1. Power the part at 1.20 V and 27 C with iref at 50 uA and en low. The varactor's gate bias runs while en
-   is low.
+1. Power the part at 1.20 V and 27 C with iref at 50 uA, and wait for the gate bias to settle
+   (``tuning_noise.powerup_settle_us`` after the supply ramp, see Power-up and enable). The gate bias and
+   the tails' bias reference run while en is low.
 2. Raise en and hold vtune at 0.6 V from a source that settles within the gate time constant below.
 3. Set target to 2440 (one count is 1 MHz of the tank) and raise start. trim_search raises hold_tune and
    busy. Only a rising edge of start after reset starts a search, so a start that is already high when
    reset ends must fall first.
-4. While hold_tune is high, keep vtune at 0.6 V. Raise tune_ready once `tune_settle_us` has passed after
-   enable and vtune has settled, and keep it high until done. The tuning-noise bench reads that time from enable, with the gate bias at
-   its operating point while en is low, as 0 us at every sign-off corner, because the filter is already
-   charged when en rises. A search whose tune_ready never comes ends with error and done after 2^15
-   reference cycles (1.02 ms).
+4. While hold_tune is high, keep vtune at 0.6 V. Raise tune_ready once ``tuning_noise.tune_settle_us``
+   has passed after enable and vtune has settled, and keep it high until done. The tuning-noise bench
+   reads that time from enable, with the gates at their bias while en is low, as 0 us at every sign-off
+   corner, because the filter is already charged when en rises after the wait of step 1. A search whose
+   tune_ready never comes ends with error and done after 2^15 reference cycles (1.02 ms).
 5. trim_search takes seven windows of 16 settling and 256 counting reference cycles each, about 60 us,
    and raises done. The first six set the bits, and the last counts the code above the result, or code 0
    when no bit was kept (six windows when every bit was kept). If error is high, the part fails. Error
@@ -250,7 +288,10 @@ power-up. The steps are:
 
 After a vtune step the tone settles with the gates' own time constant, about 5 ns (9 kohm gate resistors
 with the coupling and varactor capacitance). The tuning benches read the frequency within 15 kHz of its
-final value 10 to 20 ns after a 0.8 V step.
+final value 10 to 20 ns after a 0.8 V step. The gate bias then relaxes with the filter's 42 us, because the
+gates' current under the swing changes with vtune. The design review's run at typical, code 31 (Review of
+the landed macro) read about 17 kHz still to come 1 us after the step, which a synthesizer loop settling to the last tens
+of kHz must allow for.
 
 Errors before and after trim
 ----------------------------

@@ -595,3 +595,28 @@ ramp, with the gates at 0.080 V against 1.115 V settled, and a run of the macro 
 350 us into the ramp, when the gates are within 1.1 mV of their bias, and the same run reads 0.661 V
 (tuning-noise bench, slow_cold, signoff sim runs before and after). The gates settle within 4 mV 288 us
 into the ramp at slow_cold.
+
+Trim search: start, code 0, gaps and rails
+------------------------------------------
+Four faults of the landed trim_search came from cases the cocotb bench had not tried. The start
+synchroniser reset to 000, so a start held high through reset looked like a fresh edge and launched a
+search that dropped code_in; it now resets high, and only a rising edge seen after reset launches. With no
+bit kept the search ended at code 0 without comparing code 1, so a target between them ended up to 19.7 MHz
+off (slow_hot table, target 2598); the last window now counts code 0 in that case. The dead-clock check
+looked only at each window's end, so a 1 us gap of div_clk inside a window counted short and kept the
+wrong bit; a counter on div_clk is now watched from clk_ref through the whole window, and six reference
+cycles without a change raise error. A target that no code reaches ended on a rail code with error low;
+error now rises when the kept code's count lies more than 8 counts from the target, and when tune_ready
+falls during the windows. Each fault has a case of its own, and the stock flow still closed with 0.231 ns
+of setup slack and 0.068 ns of hold slack (trimflow bench, signoff sim run), with the logic grown from
+986 to 1370 cells. With today's bank, whose steps reach 19.9 MHz, a correct search can end more than 8
+counts off near the top of the band (targets 2532 to 2534 MHz at slow_hot, 2599 to 2600 MHz at typical, in
+the Python reference search), so the limit relies on the bank's repair.
+
+Well rings not checked by LVS
+-----------------------------
+The kit's LVS deck joins nBuLay to no layer, so the stand-in compared each isolbox with its isolation
+terminal on a net of its own, and the extraction named that terminal vdd afterwards. A ring left open
+would have passed. The stand-in now traces each ring's contacts up the metal stack to the vdd pin, and
+fails on an open ring or one strapped elsewhere. The same change reads every device's finger count from
+the layout, since the deck compares total width only.

@@ -4,7 +4,8 @@ skirttrim is a trimmed 2.44 GHz differential Colpitts VCO hard macro in IHP SG13
 the synthesizer of a low-power ISM transceiver. A 6-bit cap_cmim bank, set once at production test, places
 the band, and a small inversion-mode MOS varactor only tracks drift, so K0 stays small and the tuning path
 adds little FM noise. The varactor's gates are biased from a quiet replica through a 0.2 Mohm, 210 pF
-filter, which keeps the tuning path's noise near 9 kohm of equivalent resistance at 100 kHz. The core (pair,
+filter, which keeps the tuning path's noise near 9 kohm of equivalent resistance at 100 kHz, and the tails'
+bias comes through a 1 Mohm, 70 pF filter of its own, which keeps the reference's noise off the tone. The core (pair,
 tails, bank and varactor) is drawn by one klayout.db script and every bench simulates its extraction. The
 coil is a lumped 6 nH model with a Q of 12 at 2.44 GHz and stays outside the drawn core.
 
@@ -34,17 +35,17 @@ gives the frequency at every code and tuning voltage and the phase-noise estimat
 | bank | circuits/bank.spice | binary-weighted 2.85 um cap_cmim units with dummies, one switch per bit, switch nodes biased at vdd/2 when off (written by scripts/write_bank.py) |
 | varactor | circuits/varactor.spice | AC-coupled inversion-mode varactor pair, 1.5 kohm rppd feed from vtune, gates biased from ivar through 9 kohm a side |
 | core | circuits/core.spice | pair, bank and varactor, the drawn cell |
-| bias | circuits/bias.spice | cascode reference from iref, one gate branch per block (the core and follower references held at their tails' drain voltage), the varactor gate bias (replica loop, kept running while en is low, and a 0.2 Mohm, 210 pF filter) on ivar, and vcm |
+| bias | circuits/bias.spice | cascode reference from iref, one gate branch per block (the core and follower references held at their tails' drain voltage), the tails' bias filter (1 Mohm, 70 pF, its reference kept running while en is low, with a 140 ns fast path at enable), the varactor gate bias (replica loop, kept running while en is low, and a 0.2 Mohm, 210 pF filter) on ivar, and vcm |
 | follower | circuits/follower.spice | one NMOS source follower per side |
 | buffer | circuits/buffer.spice | AC-coupled CML pair with rppd loads into 100 fF a side |
 | divider | circuits/divider.spice | AC-coupled CML divide-by-8 and a CML-to-CMOS stage into 20 fF |
 | skirttrim | circuits/skirttrim.spice | top level with estimated wire loads outside the core |
 | coil | models/coil.spice | lumped coil model |
 | core layout | scripts/draw_core.py | the core drawn with the kit's PCells (`make layout`), with the project's own LU.b and wide-metal spacing measures (scripts/layout_rules.py) |
-| core extraction | scripts/extract_core.py, scripts/lvs_core.py | the kit's KLayout LVS deck on the core, and the core's netlist with Magic's wiring capacitance (`make extract lvs`) |
+| core extraction | scripts/extract_core.py, scripts/lvs_core.py | the kit's KLayout LVS deck on the core, a trace of each isolated well's ring to vdd, the drawn fingers against the schematic, and the core's netlist with Magic's wiring capacitance and the layout's finger counts (`make extract lvs`) |
 | trim_search | rtl/trim_search.sv | binary search of the bank code on the divided clock, its counter on div_clk behind two-flop synchronisers, with time-outs for a dead div_clk and a missing tune_ready |
 | trim flow | flow/trim_search/, benches/trimflow.py | the kit's stock OpenROAD flow on ihp-sg13g2, timed at its slow and fast corners with a 5% derate |
-| model | skirttrim/model.py, benches/model.py | the tank's frequency from each code's capacitance, the varactor's C-V averaged over the swing, the coil and the oscillating pair; the phase-noise estimate and the tuning penalty |
+| model | skirttrim/model.py, benches/model.py | the tank's frequency from each code's capacitance, the varactor's C-V averaged over the swing, the coil and the oscillating pair; the phase-noise estimate with the flicker upconversion measured in each tank, and the tuning penalty |
 
 ![drawn core](doc/core_layout.png)
 
@@ -157,9 +158,13 @@ CPU-minutes; the model bench takes 2.4 to 3.2 minutes a corner, and runs again a
 gate-resistor fault, and the trim flow about 3.5.
 
 The drawn core's lvs item stays open with a 'tool:' reason: signoff 1.6c cannot read the kit's isolbox in
-the schematic, so the kit's own KLayout LVS deck stands in (`make lvs`, run by CI before sign-off). The
-planted layout fault (a bank unit wired to the neighbouring bit) is caught by that same stand-in, because
-signoff's pex reports the faulty layout as an error, which counts as no catch.
+the schematic, so the kit's own KLayout LVS deck stands in (`make lvs`, run by CI before sign-off). The deck
+leaves each isolated well's isolation terminal on a net of its own, so the stand-in also traces every ring
+contact through the metal stack to the vdd pin, and it compares each device's drawn fingers with the
+schematic's, which the deck does not. tests/test_layout_lvs.py draws cases with the rings left open and with
+wrong fingers, which must be reported. The planted layout fault (a bank unit wired to the neighbouring bit)
+is caught by that same stand-in, because signoff's pex reports the faulty layout as an error, which counts
+as no catch.
 
 Other targets: `make signoff` (the macro's whole sign-off), `make corners BENCH=tuning` (one bench at every
 corner), `make bank` (writes the bank netlist again), `make plot` (the layout picture from the built GDS)
