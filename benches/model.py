@@ -265,6 +265,8 @@ def main():
     header, netlist, folder = spicerun.signoff_environment()
     celsius = spicerun.signoff_temperature()
     print("every phase-noise figure is an estimate built from .noise, tank Q, amplitude and Leeson's equation")
+    print("the upconverted flicker takes each device's gate-referred noise at its operating point, an assumption: "
+          "the gain device swings through cutoff, and the kit's flicker model is not purely a threshold shift")
 
     # tank parts
     parts = folder / "parts"
@@ -386,30 +388,38 @@ def main():
               f"F {item.fixed.factor:.2f}; penalty with no corner {item.bound_penalty:.3f} dB")
 
     # the rows on the measured upconversion, or on their bound where a source reads non-linear
-    decider = points[estimate_index]
-    linear = all(reason is None for _, reason in decider.measured["varactor"].values())
-    estimate = total(decider, decider.varactor, OFFSETS["1mhz"], celsius, sources=decider.measured["varactor"])
+    bound_estimate_index = estimate_index
+    measured = sorted({estimate_index, penalty_index})
+    readings = []
+    for index in measured:
+        item = points[index]
+        if all(reason is None for _, reason in item.measured["varactor"].values()):
+            readings.append(total(item, item.varactor, OFFSETS["1mhz"], celsius, sources=item.measured["varactor"]))
+        else:
+            print(f"phase_noise takes the device-corner bound at code {item.code}: a source reads non-linear")
+            readings.append(item.bound_estimate)
+    estimate, worst_index = model.worst(readings)
+    estimate_index = measured[worst_index]
     decider = points[penalty_index]
     penalty_linear = all(reason is None for found in decider.measured.values() for _, reason in found.values())
     penalty = model.penalty(terms(decider, decider.varactor, OFFSETS["100k"], celsius, fm=True,
                                   sources=decider.measured["varactor"]),
                             terms(decider, decider.fixed, OFFSETS["100k"], celsius, sources=decider.measured["fixed"]))
-    if not linear:
-        print("phase_noise takes the device-corner bound: a source reads non-linear")
-        estimate = points[estimate_index].bound_estimate
     if not penalty_linear:
         print("tuning_penalty takes the no-corner bound: a source reads non-linear")
-        penalty = points[penalty_index].bound_penalty
+        penalty = decider.bound_penalty
+    linear = all(reason is None for index in measured for found in points[index].measured.values()
+                 for _, reason in found.values())
     worst_error, error_index = model.worst(errors)
     print(f"pn_1mhz_dbc = {estimate:.2f}")
     print(f"pn_code = {points[estimate_index].code}")
     print(f"pn_vtune = {points[estimate_index].vtune:.3f}")
-    print(f"pn_1mhz_device_fc_dbc = {points[estimate_index].bound_estimate:.2f}")
+    print(f"pn_1mhz_device_fc_dbc = {points[bound_estimate_index].bound_estimate:.2f}")
     print(f"penalty_100k_db = {penalty:.3f}")
     print(f"penalty_code = {points[penalty_index].code}")
     print(f"penalty_vtune = {points[penalty_index].vtune:.3f}")
     print(f"penalty_100k_fc0_db = {points[penalty_index].bound_penalty:.3f}")
-    print(f"flicker_linear = {int(linear and penalty_linear)}")
+    print(f"flicker_linear = {int(linear)}")
     print(f"freq_error_pct = {worst_error:.3f}")
     print(f"freq_error_code = {where[error_index][0]}")
 
