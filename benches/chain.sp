@@ -55,12 +55,6 @@ Ereplica replica_gate 0 xdut.vbn 0 1
 Vreplica replica_drain 0 0.6
 XMreplica replica_drain replica_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
 
-* the same for the buffer's and the divider's tails
-Ebuffer buffer_gate 0 xdut.vbb 0 1
-XMbuffer replica_drain buffer_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
-Edivider divider_gate 0 xdut.vbd 0 1
-XMdivider replica_drain divider_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -101,9 +95,13 @@ reset
 
 * start-up from enable
 save v(xdut.tank_p) v(xdut.tank_n) v(outp) v(outn) v(divclk) v(xdut.xcore.xpair.source_p) v(xdut.xcore.xpair.source_n) i(Vdd) @n.xmreplica.nsg13_lv_nmos[vdss]
-save @n.xmbuffer.nsg13_lv_nmos[vdss] @n.xmdivider.nsg13_lv_nmos[vdss] v(xdut.xbuffer.tail)
-save v(xdut.xdivider.x1.xmaster.tail) v(xdut.xdivider.x1.xslave.tail) v(xdut.xdivider.x2.xmaster.tail)
-save v(xdut.xdivider.x2.xslave.tail) v(xdut.xdivider.x3.xmaster.tail) v(xdut.xdivider.x3.xslave.tail)
+save v(xdut.xbuffer.tail) @n.xdut.xbuffer.xmtail.nsg13_lv_nmos[vdss]
+save v(xdut.xdivider.x1.xmaster.tail) @n.xdut.xdivider.x1.xmaster.xmtail.nsg13_lv_nmos[vdss]
+save v(xdut.xdivider.x1.xslave.tail) @n.xdut.xdivider.x1.xslave.xmtail.nsg13_lv_nmos[vdss]
+save v(xdut.xdivider.x2.xmaster.tail) @n.xdut.xdivider.x2.xmaster.xmtail.nsg13_lv_nmos[vdss]
+save v(xdut.xdivider.x2.xslave.tail) @n.xdut.xdivider.x2.xslave.xmtail.nsg13_lv_nmos[vdss]
+save v(xdut.xdivider.x3.xmaster.tail) @n.xdut.xdivider.x3.xmaster.xmtail.nsg13_lv_nmos[vdss]
+save v(xdut.xdivider.x3.xslave.tail) @n.xdut.xdivider.x3.xslave.xmtail.nsg13_lv_nmos[vdss]
 save v(vdd) v(code0) v(code5) v(xdut.fol_p) v(xdut.fol_n) v(xdut.xcore.xvaractor.gate_p) v(xdut.xcore.xvaractor.gate_n)
 save v(xdut.xcore.xvaractor.channel) v(xdut.xcore.xbank.side_p0) v(xdut.xcore.xbank.side_n0)
 save v(xdut.xcore.xbank.side_p5) v(xdut.xcore.xbank.side_n5)
@@ -117,15 +115,22 @@ let source_n = v(xdut.xcore.xpair.source_n)
 let vdsat = @n.xmreplica.nsg13_lv_nmos[vdss]
 let divided = v(divclk)
 wrdata chain.txt tank out divided supply source_p source_n vdsat
-let buffer_margin = v(xdut.xbuffer.tail) - @n.xmbuffer.nsg13_lv_nmos[vdss]
-let divider_vdsat = @n.xmdivider.nsg13_lv_nmos[vdss]
-let latch1m = v(xdut.xdivider.x1.xmaster.tail) - divider_vdsat
-let latch1s = v(xdut.xdivider.x1.xslave.tail) - divider_vdsat
-let latch2m = v(xdut.xdivider.x2.xmaster.tail) - divider_vdsat
-let latch2s = v(xdut.xdivider.x2.xslave.tail) - divider_vdsat
-let latch3m = v(xdut.xdivider.x3.xmaster.tail) - divider_vdsat
-let latch3s = v(xdut.xdivider.x3.xslave.tail) - divider_vdsat
-wrdata cml.txt buffer_margin latch1m latch1s latch2m latch2s latch3m latch3s
+* CML tails: drain voltage and the device's own saturation voltage
+let buffer_vds = v(xdut.xbuffer.tail)
+let buffer_vdsat = @n.xdut.xbuffer.xmtail.nsg13_lv_nmos[vdss]
+let latch1m_vds = v(xdut.xdivider.x1.xmaster.tail)
+let latch1m_vdsat = @n.xdut.xdivider.x1.xmaster.xmtail.nsg13_lv_nmos[vdss]
+let latch1s_vds = v(xdut.xdivider.x1.xslave.tail)
+let latch1s_vdsat = @n.xdut.xdivider.x1.xslave.xmtail.nsg13_lv_nmos[vdss]
+let latch2m_vds = v(xdut.xdivider.x2.xmaster.tail)
+let latch2m_vdsat = @n.xdut.xdivider.x2.xmaster.xmtail.nsg13_lv_nmos[vdss]
+let latch2s_vds = v(xdut.xdivider.x2.xslave.tail)
+let latch2s_vdsat = @n.xdut.xdivider.x2.xslave.xmtail.nsg13_lv_nmos[vdss]
+let latch3m_vds = v(xdut.xdivider.x3.xmaster.tail)
+let latch3m_vdsat = @n.xdut.xdivider.x3.xmaster.xmtail.nsg13_lv_nmos[vdss]
+let latch3s_vds = v(xdut.xdivider.x3.xslave.tail)
+let latch3s_vdsat = @n.xdut.xdivider.x3.xslave.xmtail.nsg13_lv_nmos[vdss]
+wrdata cml.txt buffer_vds buffer_vdsat latch1m_vds latch1m_vdsat latch1s_vds latch1s_vdsat latch2m_vds latch2m_vdsat latch2s_vds latch2s_vdsat latch3m_vds latch3m_vdsat latch3s_vds latch3s_vdsat
 * gate-oxide voltages of the thin-oxide devices on the tank
 let pair_gs_p = v(xdut.tank_p) - v(xdut.xcore.xpair.source_p)
 let pair_gs_n = v(xdut.tank_n) - v(xdut.xcore.xpair.source_n)

@@ -11,6 +11,9 @@ from skirttrim import measure, tank  # noqa: E402
 T_ENABLE = 5e-9
 SETTLED = (200e-9, 250e-9)
 
+# The CML-to-CMOS stage is a mirror-loaded comparator whose tail leaves saturation by design, so it is not listed.
+CML_TAILS = ["buffer", "latch1m", "latch1s", "latch2m", "latch2s", "latch3m", "latch3s"]
+
 
 def ac_record(path):
     data = measure.read_wrdata(path, ["zreal", "zimag"], scale="frequency")
@@ -53,13 +56,13 @@ def main(folder):
     lowest = min(wave["source_p"][settled].min(), wave["source_n"][settled].min())
     print(f"tail_margin_mv = {(lowest - wave['vdsat'][settled].max()) * 1e3:.1f}")
 
-    # CML tails of the buffer and the divider, same rule
-    names = ["buffer_margin", "latch1m", "latch1s", "latch2m", "latch2s", "latch3m", "latch3s"]
-    cml = measure.read_wrdata(folder / "cml.txt", names)
-    window = (cml["time"] >= SETTLED[0]) & (cml["time"] <= SETTLED[1])
-    least, index = measure.least([cml[name][window].min() for name in names])
-    print(f"cml_margin_mv = {least * 1e3:.1f}")
-    print(f"cml_margin_tail = {index}")
+    # CML tails of the buffer and the divider, each against its own saturation voltage
+    columns = [f"{name}_{part}" for name in CML_TAILS for part in ("vds", "vdsat")]
+    cml = measure.read_wrdata(folder / "cml.txt", columns)
+    devices = {name: (cml[f"{name}_vds"], cml[f"{name}_vdsat"]) for name in CML_TAILS}
+    margin, worst = measure.saturation_margin(cml["time"], devices, *SETTLED)
+    print(f"cml_margin_mv = {margin * 1e3:.1f}")
+    print(f"cml_margin_tail = {CML_TAILS.index(worst)}")
 
     # largest voltage across a thin gate oxide on the tank over the settled cycles
     names = ["pair_gs_p", "pair_gs_n", "pair_gd_p", "pair_gd_n", "follower_gs_p", "follower_gs_n",

@@ -59,12 +59,14 @@ XMb midb vbb vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 XMoffb vbb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * vbd branch
-* 25 uA: one unit finger for the 56 divider fingers, kept apart from vbn so the divider's kicks stay here;
+* 25 uA: two unit fingers for the 112 divider fingers, kept apart from vbn so the divider's kicks stay here;
 * the divider tails sit near the reference drain
+* Fingers at 12.5 uA hold the divider tails' saturation voltage 22 mV below what 25 uA gives, which their
+* 50 mV of margin needs at ss, bcs resistors, 85 C and 1.14 V.
 XMpd topd pgate vdd vdd sg13_lv_pmos w=12.5u l=1u ng=5
 XRd topd vbd vss rppd w=1u l=44u
 XMcasd vbd topd midd vss sg13_lv_nmos w=10u l=0.5u ng=2
-XMd midd vbd vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+XMd midd vbd vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 XMoffd vbd enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * varactor gate bias
@@ -128,13 +130,14 @@ XCfilter26 ivar vss cap_cmim w=72u l=72u
 XCfilter27 ivar vss cap_cmim w=72u l=72u
 
 * CML common mode
-* 25 uA through the replica, 5 fingers
-XMpcm vcm pgate vdd vdd sg13_lv_pmos w=12.5u l=1u ng=5
+* 50 uA through the replica, 10 fingers: after enable vcm charges about 2.6 pF of CML coupling capacitors,
+* which 25 uA left 60 mV short at 200 ns at slow_hot
+XMpcm vcm pgate vdd vdd sg13_lv_pmos w=25u l=1u ng=10
 * The replica's source sits on the 0.25 V drop, as the CML pair's source sits on its tail, so vcm carries the pair's body effect too.
-* replica: half an input finger at 25 uA, the input pairs' own density
-XMcm vcm vcm cmsource vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-* 38 um of rppd, 10 kohm: 0.25 V at 25 uA
-XRcm cmsource vss vss rppd w=1u l=38u
+* replica: two half input fingers at 25 uA each, the input pairs' own density
+XMcm vcm vcm cmsource vss sg13_lv_nmos w=5u l=0.13u ng=2
+* 19 squares of rppd, 5 kohm: 0.25 V at 50 uA
+XRcm cmsource vss vss rppd w=2u l=38u
 * 0.34 pF holds vcm against the inputs' common-mode kick and still settles with the tail gates
 XCcm vcm vss cap_cmim w=15u l=15u
 XMoffcm vcm enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -1,9 +1,9 @@
 * CML divide-by-8 with CMOS output
 
 * CML latch
-.subckt cml_latch d dn ck ckn q qn vbd vdd vss tailfingers=8 clockfingers=4 pairfingers=2 loadlength=7.5u
-XMtail tail vbd vss vss sg13_lv_nmos w={5u*tailfingers} l=0.5u ng={tailfingers} $ unit fingers from vbd, 25 uA each
-XMck1 sense ck tail vss sg13_lv_nmos w={5u*clockfingers} l=0.13u ng={clockfingers} $ vcm-biased fingers at 25 to 38 uA keep the tail 60 mV clear of saturation at slow_hot
+.subckt cml_latch d dn ck ckn q qn vbd vdd vss tailfingers=16 clockfingers=4 pairfingers=2 loadlength=7.5u
+XMtail tail vbd vss vss sg13_lv_nmos w={5u*tailfingers} l=0.5u ng={tailfingers} $ unit fingers from vbd, 12.5 uA each
+XMck1 sense ck tail vss sg13_lv_nmos w={5u*clockfingers} l=0.13u ng={clockfingers} $ vcm-biased fingers at 25 uA each at balance, where the tail sits lowest
 XMck2 hold ckn tail vss sg13_lv_nmos w={5u*clockfingers} l=0.13u ng={clockfingers} $ as XMck1
 XMs1 qn d sense vss sg13_lv_nmos w={3u*pairfingers} l=0.13u ng={pairfingers} $ 12 to 17 uA/um at balance, gm/Id near 10 steers the tail fully on the load swing
 XMs2 q dn sense vss sg13_lv_nmos w={3u*pairfingers} l=0.13u ng={pairfingers} $ as XMs1
@@ -14,7 +14,7 @@ XRl2 vdd qn vss rppd w=1u l={loadlength} $ as XRl1
 .ends cml_latch
 
 * Master-slave divide-by-2
-.subckt cml_half ck ckn q qn vbd vdd vss tailfingers=8 clockfingers=4 pairfingers=2 loadlength=7.5u
+.subckt cml_half ck ckn q qn vbd vdd vss tailfingers=16 clockfingers=4 pairfingers=2 loadlength=7.5u
 Xmaster qn q ck ckn m mn vbd vdd vss cml_latch tailfingers={tailfingers} clockfingers={clockfingers}
 + pairfingers={pairfingers} loadlength={loadlength}
 Xslave m mn ckn ck q qn vbd vdd vss cml_latch tailfingers={tailfingers} clockfingers={clockfingers}
@@ -42,16 +42,16 @@ Xin fol_p fol_n c1 c1n vcm vss coupling side=13u
 
 * Divide-by-2 stages
 * Stage sizes fall with the clock rate: 300, 200 and 150 uA a latch.
-X1 c1 c1n c2a c2an vbd vdd vss cml_half tailfingers=12 clockfingers=4 pairfingers=3 loadlength=5u
+X1 c1 c1n c2a c2an vbd vdd vss cml_half tailfingers=24 clockfingers=6 pairfingers=3 loadlength=5u
 Xc2 c2a c2an c2 c2n vcm vss coupling side=12u
-X2 c2 c2n c3a c3an vbd vdd vss cml_half tailfingers=8 clockfingers=4 pairfingers=2 loadlength=7.5u
+X2 c2 c2n c3a c3an vbd vdd vss cml_half tailfingers=16 clockfingers=4 pairfingers=2 loadlength=7.5u
 Xc3 c3a c3an c3 c3n vcm vss coupling side=10u
-X3 c3 c3n c4a c4an vbd vdd vss cml_half tailfingers=6 clockfingers=3 pairfingers=2 loadlength=10u
+X3 c3 c3n c4a c4an vbd vdd vss cml_half tailfingers=12 clockfingers=3 pairfingers=2 loadlength=10u
 Xc4 c4a c4an c4 c4n vcm vss coupling side=10u
 
 * CML to CMOS
 * The mirror-loaded pair has no current path while do is low, so its tail drops out of saturation then; it is a comparator, not a CML stage.
-XMct ct vbd vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ 100 uA slews do in well under a divided half period
+XMct ct vbd vss vss sg13_lv_nmos w=40u l=0.5u ng=8 $ 100 uA slews do in well under a divided half period
 XMc1 dm c4 ct vss sg13_lv_nmos w=5u l=0.13u ng=1 $ one vcm-biased finger a side, 50 uA at balance
 XMc2 do c4n ct vss sg13_lv_nmos w=5u l=0.13u ng=1 $ as XMc1
 XMp1 dm dm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ mirror load, small so dm stays fast

@@ -404,3 +404,34 @@ def greatest(values):
     values = _values(values)
     index = int(np.argmax(values))
     return float(values[index]), index
+
+
+def saturation_margin(time, devices, start, stop):
+    """Least drain-source voltage less saturation voltage over [start, stop], and the device where it falls.
+
+    devices maps a name to its (vds, vdsat) traces on the time points given.
+    """
+    if not devices:
+        raise MeasureError("no devices")
+    names = list(devices)
+    margins = []
+    for name in names:
+        try:
+            vds, vdsat = devices[name]
+            checked, vds = _trace(time, vds)
+            checked, vdsat = _trace(checked, vdsat)
+            _check_window(checked, start, stop)
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"{name}: not a (vds, vdsat) pair ({error})") from None
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+
+        window = (checked >= start) & (checked <= stop)
+        if np.count_nonzero(window) < 2:
+            raise MeasureError(f"{name}: fewer than two samples in [{start:g}, {stop:g}] s")
+        if np.any(vdsat[window] <= 0):
+            raise MeasureError(f"{name}: saturation voltage not positive")
+        margins.append(np.min(vds[window] - vdsat[window]))
+
+    margin, index = least(margins)
+    return margin, names[index]

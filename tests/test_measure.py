@@ -17,6 +17,7 @@ from skirttrim.measure import (
     read_wrdata,
     rise_time_to_fraction,
     rising_crossings,
+    saturation_margin,
     settle_time,
     settled_frequency,
     slope_max,
@@ -419,3 +420,62 @@ def test_peak_magnitude_between_samples():
         assert peak_magnitude(time, signal) == pytest.approx(1.0, abs=2e-4)
     with pytest.raises(MeasureError):
         peak_magnitude(time[:2], time[:2])
+
+
+# Saturation margin of tail devices
+
+def tail_traces(time):
+    phase = 2 * np.pi * 2 * F_TONE * time
+    vds = 0.30 + 0.05 * np.cos(phase)
+    vdsat = 0.20 + 0.02 * np.cos(phase)
+    return vds, vdsat
+
+
+def test_saturation_margin_pointwise():
+    # the margin is least where both dip together, 70 mV; the lowest drain against the highest
+    # saturation voltage would read 30 mV
+    time = uneven_time(40 * PERIOD, samples_per_cycle=200)
+    vds, vdsat = tail_traces(time)
+    margin, name = saturation_margin(time, {"latch": (vds, vdsat)}, 10 * PERIOD, 30 * PERIOD)
+    assert margin == pytest.approx(0.070, abs=2e-4)
+    assert name == "latch"
+
+
+def test_saturation_margin_ignores_outside_window():
+    time = uneven_time(40 * PERIOD)
+    vds, vdsat = tail_traces(time)
+    vds = np.where(time < 5 * PERIOD, 0.0, vds)
+    margin, _ = saturation_margin(time, {"latch": (vds, vdsat)}, 10 * PERIOD, 30 * PERIOD)
+    assert margin > 0.06
+
+
+def test_saturation_margin_worst_device_in_both_orders():
+    time = uneven_time(40 * PERIOD)
+    vds, vdsat = tail_traces(time)
+    flat = (np.full_like(time, 0.25), np.full_like(time, 0.20))
+    window = (10 * PERIOD, 30 * PERIOD)
+    assert saturation_margin(time, {"buffer": flat, "latch": (vds, vdsat)}, *window) == (pytest.approx(0.05), "buffer")
+    assert saturation_margin(time, {"latch": (vds, vdsat), "buffer": flat}, *window) == (pytest.approx(0.05), "buffer")
+    low = (vds - 0.04, vdsat)
+    assert saturation_margin(time, {"latch": low, "buffer": flat}, *window)[1] == "latch"
+    assert saturation_margin(time, {"buffer": flat, "latch": low}, *window)[1] == "latch"
+
+
+def test_saturation_margin_rejects_bad_input():
+    time = uneven_time(40 * PERIOD)
+    vds, vdsat = tail_traces(time)
+    window = (10 * PERIOD, 30 * PERIOD)
+    with pytest.raises(MeasureError):
+        saturation_margin(time, {}, *window)
+    with pytest.raises(MeasureError, match="latch"):
+        saturation_margin(time, {"latch": (vds, vdsat[:-1])}, *window)
+    with pytest.raises(MeasureError, match="latch"):
+        saturation_margin(time, {"latch": (vds, np.where(time > 20 * PERIOD, np.nan, vdsat))}, *window)
+    with pytest.raises(MeasureError, match="latch"):
+        saturation_margin(time, {"latch": (vds, -vdsat)}, *window)
+    with pytest.raises(MeasureError, match="latch"):
+        saturation_margin(time, {"latch": (vds,)}, *window)
+    with pytest.raises(MeasureError, match="latch"):
+        saturation_margin(time, {"latch": (vds, ["0.2"] * (time.size - 1) + ["x"])}, *window)
+    with pytest.raises(MeasureError):
+        saturation_margin(time, {"latch": (vds, vdsat)}, 10 * PERIOD, 50 * PERIOD)

@@ -5,6 +5,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.include circuits/bias.spice
 .include circuits/buffer.spice
 
 .param vsupply=1.20
@@ -14,16 +15,27 @@
 .options method=gear reltol=1e-4
 
 * Supplies
+* The bias block has a supply of its own, so supply_ma is the buffer's current alone.
 Vdd vdd 0 {vsupply}
 Vbias vbias 0 {vsupply}
 
-* Bias as the bias block makes it
-Ibb vbias vbb 25u
-XMbb vbb vbb 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
-Icm vbias vreplica 50u
-XMcm vreplica vreplica 0 0 sg13_lv_nmos w=5u l=0.13u ng=1
-Vlift vlift 0 0.25
-Ecm vcm vlift vreplica 0 1
+* Bias block, enabled
+* We use the bias block itself rather than ideal sources, because vcm and vbb move with the rppd corner.
+Iref vbias iref 50u
+Rrefsource iref 0 1meg
+Crefsource iref 0 0.5p
+Xbias iref vbias vbn vbf vbb vbd ivar vcm vbias 0 bias
+
+* Other bias lines' gate loads
+XMtailn drainn vbn 0 0 sg13_lv_nmos w=550u l=0.5u ng=110
+XMtailf drainf vbf 0 0 sg13_lv_nmos w=160u l=0.5u ng=32
+XMtaild draind vbd 0 0 sg13_lv_nmos w=280u l=0.5u ng=56
+Vdrain drain 0 0.5
+Rdrainn drain drainn 1
+Rdrainf drain drainf 1
+Rdraind drain draind 1
+XCivar ivar 0 cparasitic c=20f
+XCvcm vcm 0 cparasitic c=50f
 
 * Follower outputs, 300 ohm source
 Vsp sp 0 SIN(0.65 {amplitude} {fin})

@@ -5,6 +5,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.include circuits/bias.spice
 .include circuits/divider.spice
 
 .param vsupply=1.20
@@ -14,16 +15,27 @@
 .options method=gear reltol=1e-4
 
 * Supplies
+* The bias block has a supply of its own, so supply_ma is the divider's current alone.
 Vdd vdd 0 {vsupply}
 Vbias vbias 0 {vsupply}
 
-* Bias as the bias block makes it
-Ibd vbias vbd 25u
-XMbd vbd vbd 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
-Icm vbias vreplica 50u
-XMcm vreplica vreplica 0 0 sg13_lv_nmos w=5u l=0.13u ng=1
-Vlift vlift 0 0.25
-Ecm vcm vlift vreplica 0 1
+* Bias block, enabled
+* We use the bias block itself rather than ideal sources, because vcm and vbd move with the rppd corner.
+Iref vbias iref 50u
+Rrefsource iref 0 1meg
+Crefsource iref 0 0.5p
+Xbias iref vbias vbn vbf vbb vbd ivar vcm vbias 0 bias
+
+* Other bias lines' gate loads
+XMtailn drainn vbn 0 0 sg13_lv_nmos w=550u l=0.5u ng=110
+XMtailf drainf vbf 0 0 sg13_lv_nmos w=160u l=0.5u ng=32
+XMtailb drainb vbb 0 0 sg13_lv_nmos w=200u l=0.5u ng=40
+Vdrain drain 0 0.5
+Rdrainn drain drainn 1
+Rdrainf drain drainf 1
+Rdrainb drain drainb 1
+XCivar ivar 0 cparasitic c=20f
+XCvcm vcm 0 cparasitic c=50f
 
 * Follower outputs, 300 ohm source
 Vsp sp 0 SIN(0.65 {amplitude} {fin})
@@ -41,7 +53,7 @@ Cload divclk 0 20f
 .control
 save v(fol_p) v(fol_n) v(divclk) v(vdd) v(frequency) i(vdd)
 save v(xdut.x1.xmaster.tail) v(xdut.x1.xslave.tail) v(xdut.x2.xmaster.tail) v(xdut.x2.xslave.tail)
-save v(xdut.x3.xmaster.tail) v(xdut.x3.xslave.tail)
+save v(xdut.x3.xmaster.tail) v(xdut.x3.xslave.tail) v(vcm) v(vbd)
 save @n.xdut.x1.xmaster.xmtail.nsg13_lv_nmos[vdss] @n.xdut.x1.xslave.xmtail.nsg13_lv_nmos[vdss]
 save @n.xdut.x2.xmaster.xmtail.nsg13_lv_nmos[vdss] @n.xdut.x2.xslave.xmtail.nsg13_lv_nmos[vdss]
 save @n.xdut.x3.xmaster.xmtail.nsg13_lv_nmos[vdss] @n.xdut.x3.xslave.xmtail.nsg13_lv_nmos[vdss]
@@ -88,6 +100,14 @@ let margins[3] = m4
 let margins[4] = m5
 let margins[5] = m6
 let margin = vecmin(margins)
+let worst_latch = 0
+let k = 1
+while k le 5
+  if margins[k] lt margins[worst_latch]
+    let worst_latch = k
+  end
+  let k = k + 1
+end
 
 * Tone cycles per divided cycle
 * Take the mean divided period in tone periods: counting tone zero crossings between divided edges miscounts by one whenever an edge lands within a time step of a crossing.
@@ -125,5 +145,10 @@ echo "divclk_low_pct = $&low_pct"
 echo "input_mvpk = $&input_mvpk"
 echo "supply_ma = $&supply_ma"
 echo "tail_margin_mv = $&tail_margin_mv"
+echo "tail_margin_latch = $&worst_latch"
+let vcm_v = v(vcm)[0]
+let vbd_v = v(vbd)[0]
+echo "vcm_v = $&vcm_v"
+echo "vbd_v = $&vbd_v"
 .endc
 .end
