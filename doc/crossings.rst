@@ -79,3 +79,14 @@ testbench 91.5 mV (fast_hot_low_supply), the buffer gave 774 to 925 mVpp, and th
 0.23 V with at least 201.6 mV of tail margin. The bias testbench still holds ivar at 0.9 V from a source,
 as the first cut's replica current wanted, so its ivar figure no longer describes the repaired gate bias,
 which the tuning-noise bench covers instead.
+
+Later changes
+-------------
+
+The tables above come from the drawn core before the tails' bias filter and the CML resizing, and
+``make crossings`` has not been run again since. The CML figures above were read while vcm was still
+rising (25 uA into about 2.6 pF of coupling), and against a stand-in's saturation voltage. After the
+resizing, one-off copies of the chain deck on the extracted core, run outside CI, read
+a least CML tail margin of 74.9 mV at code 0 and 78.6 mV at code 63, vtune 1.0 V, at ss transistors with
+bcs passives, 85 C and 1.14 V, and 90.1 mV at code 0 at ff, bcs, 85 C and 1.14 V. The divider testbench,
+which now runs on the bias block itself, read 79.8 mV at the first of those crossings.

@@ -620,3 +620,16 @@ terminal on a net of its own, and the extraction named that terminal vdd afterwa
 would have passed. The stand-in now traces each ring's contacts up the metal stack to the vdd pin, and
 fails on an open ring or one strapped elsewhere. The same change reads every device's finger count from
 the layout, since the deck compares total width only.
+
+CML tails short of margin
+-------------------------
+The divider's least CML tail margin read 27.7 mV at slow_hot, code 63, vtune 1.0 V against the plan's
+50 mV, and no row judged it. Most of the shortfall was vcm still rising while the chain measured: after
+enable it charges about 2.6 pF of coupling capacitors, and 25 uA left it at 0.771 V at 200 ns at slow_hot,
+on its way to 0.833 V. The vcm replica now runs at 50 uA with the same 0.25 V drop, and settles by about
+160 ns. The divider's tail fingers were doubled at the same current (12.5 uA a finger, from a reference
+finger at the same density), which lowers their saturation voltage by 22 mV. The chain now reads its
+margin against each tail's own saturation voltage from the same run and prints ``cml_margin_mv``, a
+project row at 50 mV: 123.0 mV at typical and 99.1 mV at slow_hot, with the typical power at 8.643 mW
+(signoff sim runs of the chain bench before the tails' bias filter was merged). The CML-to-CMOS stage is
+a mirror-loaded comparator whose tail leaves saturation by design, so the row leaves it out.

@@ -293,8 +293,10 @@ still open.
    * - The divider's CML tail margin was 27.7 mV at slow_hot and 25.1 mV at the ss, bcs, 85 C crossing,
        against the plan's 50 mV, and no row judged it.
      - medium
-     - The divider is resized.
-     - The project's cml_margin row, ``chain.cml_margin_mv`` at least 50 mV at every corner.
+     - vcm's replica runs at 50 uA, so vcm has settled before the chain measures, and the divider's tail
+       fingers are doubled at the same current.
+     - The project's cml_margin row, ``chain.cml_margin_mv`` against each tail's own saturation voltage,
+       at least 50 mV at every corner.
    * - The loaded Q left out the oscillating pair's reactance (about 10% low at slow_hot), and F, the
        small-signal factor at the operating point, was set beside the plan's large-signal F.
      - low

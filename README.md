@@ -179,7 +179,11 @@ corners and the detailed router's violations.
 The model bench (`signoff sim signoff/skirttrim.toml model --corner slow_hot`) prints the phase-noise
 estimate, the tuning penalty and the model's frequency error, the plan's noise budget at the worst point,
 and writes `model_table.txt` (frequency at every code and tuning end) and `pn_curve.csv` into its run
-folder. The trim bench's tables are written from those records of a named run:
+folder. At the points that decide the two noise rows it steps a small series voltage on each slow source's
+gate (a gain device, a tail device and the tails' bias line) in settled transients of both tanks, and
+prints each sensitivity, the measured Leeson corner and each source's share. Where a source reads
+non-linear (its two signs or its doubled step more than 10% off), the row takes its bound and the bench
+says so; both bounds are printed beside the rows (`pn_1mhz_device_fc_dbc`, `penalty_100k_fc0_db`). The trim bench's tables are written from those records of a named run:
 `python3 scripts/write_trim_tables.py build/signoff/skirttrim/spec/model --run "..."`. The datasheet's table
 of electrical characteristics, doc/results_table.rst, is written from the same run's values by
 scripts/write_results.py.
