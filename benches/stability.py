@@ -14,7 +14,7 @@ CODE = 31
 BREAKS = {
     "gate_bias": ("XMsense", "sense"),
     "reference": ("XMref", "refgate"),
-    "vbn": ("XMn", "vbnref"),
+    "vbn": ("XMn", "vbn"),
     "vbf": ("XMf", "vbf"),
     "vbb": ("XMb", "vbb"),
     "vbd": ("XMd", "vbd"),
@@ -27,8 +27,8 @@ STARTUP_TOLERANCE = 0.01
 T_ENABLE = 1e-6
 ENABLE_STOP = 6e-6
 RAMP = 10e-6
-# the tails' bias filter (70 us) comes within 1% about 320 us after the ramp
-RAMP_STOP = 600e-6
+# vbn is held low until the varactor gates' bias crosses about half the supply, some 30 us after the ramp
+RAMP_STOP = 100e-6
 
 
 def node(name):
@@ -111,7 +111,7 @@ def startup_deck(header, netlist, ramp):
     """Bias block from enable, or from a supply ramp with en tied high, its lines loaded by copies of their tails."""
     if ramp:
         supply = [f"Vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})", "Ren vdd en 1k"]
-        stop, step = RAMP_STOP, 100e-9
+        stop, step = RAMP_STOP, 50e-9
     else:
         supply = ["Vdd vdd 0 {vdd}", f"Ven en_drive 0 pwl(0 0 {T_ENABLE:g} 0 {T_ENABLE + 100e-12:g} {{vdd}})",
                   "Ren en_drive en 1k"]

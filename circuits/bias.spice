@@ -27,71 +27,29 @@ XMpmaster pgate pgate vdd vdd sg13_lv_pmos w=12.5u l=1u ng=5
 XMpoff pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * vbn branch
-* The branch and its own PMOS master run while en is low, so the tails' bias filter below is charged
-* before enable. The reference finger's drain sits at the core tails' own drain voltage (about 0.75 V,
-* between their 0.7 V operating point and their 0.8 V average while oscillating), so the tails carry
+* The reference finger's drain sits at the core tails' own drain voltage (about 0.75 V, between their 0.7 V
+* operating point and their 0.8 V average while oscillating), so the tails carry
 * what the finger ratio says, exactly so at typical only (the core tails ran 9% low at slow_cold and 5% high
-* at fast_cold). A half finger at vbnref draws a small current through Rn, which holds the drain that far
+* at fast_cold). A half finger at vbn draws a small current through Rn, which holds the drain that far
 * above the gate; the loop this closes has a gain of only 2.2 to 2.3 (1.7 on vbf).
-* master copy: one reference finger and half the cascode, 25 uA, as for pgate but with no enable switch
-XMcopyn copynmid refgate vss vss sg13_lv_nmos w=5u l=8u ng=1
-XMcopyncas pgaten iref copynmid vss sg13_lv_nmos w=10u l=0.5u ng=2
-XMpmastern pgaten pgaten vdd vdd sg13_lv_pmos w=12.5u l=1u ng=5
 * 80 uA: 64 uA in the two reference fingers for 1.8 mA a side in the 55-finger core tails, 16 uA in the half finger
-XMpn topn pgaten vdd vdd sg13_lv_pmos w=40u l=1u ng=16
-XMn topn vbnref vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-XRn topn vbnref vss rppd w=1u l=100u
-XMsn vbnref vbnref vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1
-
-* tails' bias filter
-* The reference's own devices carry 26 nV/rtHz at 100 kHz into the tails, which move the tone by about
-* 170 MHz/V. 1 Mohm into 70 pF (70 us) leaves about 3 nV/rtHz at 100 kHz, mostly the resistor's own,
-* 7 dB under the tank's thermal term there at slow_hot. The tails come up with this filter from power-up,
-* slower than the varactor gates' 42 us, so the tank's swing never meets uncharged gates.
-XRvbn1 vbnref vbnmid vss rppd w=0.5u l=975u
-XRvbn2 vbnmid vbnfilt vss rppd w=0.5u l=975u
-XCvbn1 vbnfilt vss cap_cmim w=72u l=72u
-XCvbn2 vbnfilt vss cap_cmim w=72u l=72u
-XCvbn3 vbnfilt vss cap_cmim w=72u l=72u
-XCvbn4 vbnfilt vss cap_cmim w=72u l=72u
-XCvbn5 vbnfilt vss cap_cmim w=72u l=72u
-XCvbn6 vbnfilt vss cap_cmim w=72u l=72u
-XCvbn7 vbnfilt vss cap_cmim w=72u l=72u
-XCvbn8 vbnfilt vss cap_cmim w=72u l=72u
-XCvbn9 vbnfilt vss cap_cmim w=72u l=72u
-
-* tail gate switches
-* At enable the tail gates charge from vbnref for about 140 ns (fast), then hold on the filter (quiet). The
-* filter never feeds the empty gates, which would pull it 14 mV down for a whole filter time constant.
-* fast: vbnref sources its 80 uA into the 2.5 pF of tail gates
-XMfast vbnref fast vbn vss sg13_lv_nmos w=5u l=0.13u ng=1
-* quiet: 20 um keeps its channel under 150 ohm (1.6 nV/rtHz) with 0.55 V on its source at slow_cold
-XMquiet vbnfilt quiet vbn vss sg13_lv_nmos w=20u l=0.13u ng=4
+XMpn topn pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=16
+XMn topn vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+XRn topn vbn vss rppd w=1u l=100u
+XMsn vbn vbn vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1
 * pull-down: 1 um empties the tail gates within a few ns
 XMoffn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* enable delay: 0.2 Mohm into 1 pF, about 140 ns to the inverter's threshold
-* A supply ramp moves en slower than this, so the fast switch stays off and the tails follow the filter.
-XRdelay en delayed vss rppd w=0.5u l=390u
-XCdelay delayed vss cap_cmim w=26u l=26u
-XMdlyp delayedb delayed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMdlyn delayedb delayed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMdly2p late_in delayedb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMdly2n late_in delayedb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* quiet = en and delayed: falls with en at once
-XMqap quietb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMqbp quietb late_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMqan quietb en quietmid vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMqbn quietmid late_in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMqip quiet quietb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMqin quiet quietb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* fast = en and not delayed
-XMfap fastb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMfbp fastb delayedb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMfan fastb en fastmid vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMfbn fastmid delayedb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMfip fast fastb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMfin fast fastb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* tails held off from power-up until the gate bias is near its level
+* With en tied high the tails would come up with the supply, while the gates still charge through their
+* 42 us filter, and the tank's swing would meet gates far below their bias (1.62 V of oxide at slow_cold
+* and vtune 1.0 V). The inverter trips near half the supply, which keeps the oxide near 1 V, and at enable
+* the gates have long been at their bias, so it never acts then.
+* 4 um long devices keep the through current small while ivar crosses the threshold
+XMgatep gatelow ivar vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+XMgaten gatelow ivar vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+* 2 um holds vbn near 0 V against the branch's 80 uA
+XMholdn vbn gatelow vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * vbf branch
 * 35 uA: 23 uA in one reference finger, 0.37 mA in each 16-finger follower tail, and 12 uA in the shifting

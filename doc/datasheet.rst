@@ -8,8 +8,7 @@ inversion-mode MOS varactor. The bank places the band once, at production test, 
 (trim_search) counts the divided clock against the reference and picks the code. The varactor then only
 tracks drift over temperature and supply, so K0 stays below 75 MHz/V and the tuning path adds little FM
 noise. The varactor is AC-coupled to the tank, and its gates are biased from a quiet replica through a
-0.2 Mohm, 210 pF filter, which holds its C-V midpoint near a tuning voltage of 0.6 V. The tails' bias comes
-through a 1 Mohm, 70 pF filter of its own, so the reference's noise barely reaches the tone. Source followers feed
+0.2 Mohm, 210 pF filter, which holds its C-V midpoint near a tuning voltage of 0.6 V. Source followers feed
 a CML output buffer and a CML divide-by-8, whose output is the divided clock for the trim logic.
 
 The core (pair, tails, bank and varactor) is drawn by scripts/draw_core.py, and every transistor figure
@@ -35,7 +34,7 @@ Ports
      - 1.14 to 1.26 V; the coil's centre tap is on vdd
    * - en
      - in
-     - enables every current source; the varactor's gate bias and the tails' bias reference run while en is low
+     - enables every current source; the varactor's gate bias runs while en is low
    * - code0 to code5
      - in
      - bank code, CMOS levels; a higher code switches in more capacitance and lowers the tone
@@ -151,9 +150,9 @@ and its bias replaced by a cap_cmim of equal capacitance, at the same tone. That
 noise and sensitivities come from its own runs, and its amplitude is the varactor tank's scaled by the
 ratio of their loss resistances, because the tails set the current into the tank.
 
-The noise of the reference current enters through the bias lines. The figures assume the bench's 50 uA
-from 1 Mohm and 0.5 pF, and a noisier reference raises the tails' line term, although the line's filter
-(1 Mohm into 70 pF) takes most of it out above a few kHz.
+The noise of the reference current enters through the bias lines, and through the tails' line it sets
+most of the upconverted term. The figures assume the bench's 50 uA from 1 Mohm and 0.5 pF, and a noisier
+reference raises the estimate.
 
 At the worst point of each corner that run printed the terms below (model, from block runs of the
 extracted core).
@@ -244,20 +243,16 @@ fixed-capacitor tank drawn apart:
 Power-up and enable
 -------------------
 
-Two filters set the power-up: the varactor gates' bias (0.2 Mohm into 210 pF, 42 us) and the tails' bias
-(1 Mohm into 70 pF, 70 us). The tails come up through the slower one, so the tank reaches full swing only
-once the gates sit at their bias, and en may be tied high. With the supply, iref and en ramped together in
-10 us, the gates come within 4 mV of their bias after ``tuning_noise.powerup_settle_us`` (288 us at
-slow_cold), and the tails reach 90% of their current after ``tuning_noise.powerup_tails_up_us`` (350 us at
-slow_cold). A run of the macro started at code 0 and vtune 1.0 V with the gates where the ramp leaves them
-at that moment reads ``tuning_noise.powerup_oxide_v`` across the varactor oxide (0.661 V at slow_cold,
-against 1.5 V). These slow_cold figures come from a signoff sim run of the tuning-noise bench on the
-extracted core with the schematic bias; the other corners are in the results table.
+The varactor gates' bias settles through its 0.2 Mohm, 210 pF filter (42 us). Until ivar crosses about
+half the supply an interlock holds the tails off, so the tank never starts on gates far below their bias,
+and en may be tied high. With the supply, iref and en ramped together in 10 us, the gates come within 4 mV
+of their bias after ``tuning_noise.powerup_settle_us`` and the tails reach 90% of their current after
+``tuning_noise.powerup_tails_up_us``. A run of the macro started at code 0 and vtune 1.0 V with the gates
+where the ramp leaves them at that moment reads ``tuning_noise.powerup_oxide_v`` across the varactor
+oxide, which the powerup_oxide row holds to 1.5 V. The figures at each corner are in the results table.
 
-Both filters stay charged while en is low, because the gate-bias loop and the tails' bias reference run
-then (about 150 uA from vdd). Once the supply has been up for the settling time above, en starts the tank
-within the startup row's 100 ns. For about 140 ns after en rises the tails' gates charge from the
-reference directly, and then they are switched onto the filter.
+The gate-bias loop runs while en is low (48.5 uA), so once the supply has been up for the settling time
+above, en starts the tank within the startup row's 100 ns with the gates already at their bias.
 
 Trim procedure
 --------------
@@ -266,8 +261,8 @@ The part is trimmed once, at 1.20 V and 27 C, and the code is stored by the test
 power-up. The steps are:
 
 1. Power the part at 1.20 V and 27 C with iref at 50 uA, and wait for the gate bias to settle
-   (``tuning_noise.powerup_settle_us`` after the supply ramp, see Power-up and enable). The gate bias and
-   the tails' bias reference run while en is low.
+   (``tuning_noise.powerup_settle_us`` after the supply ramp, see Power-up and enable). The gate bias runs
+   while en is low.
 2. Raise en and hold vtune at 0.6 V from a source that settles within the gate time constant below.
 3. Set target to 2440 (one count is 1 MHz of the tank) and raise start. trim_search raises hold_tune and
    busy. Only a rising edge of start after reset starts a search, so a start that is already high when

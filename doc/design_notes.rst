@@ -557,7 +557,7 @@ The first measurement (signoff sim of the model bench at slow_hot, schematic bia
 26 nV/rtHz at 100 kHz, moving the tone by 169 MHz/V at code 19 and 0.662 V. The line alone made 98.7% of
 the upconverted term, a Leeson corner of 2.1 MHz, and the varactor tank's line and tail sensitivities were
 22 to 31% above the fixed tank's, because the varactor turns the tails' amplitude noise into phase. So the
-line set the close-in noise and added to the penalty. The line is now filtered (next note).
+line sets the close-in noise and adds to the penalty (next note).
 
 Two traps showed in the plateaus. A line or tail step overshoots and relaxes with about 6 ns, so 15 ns of
 settling left about 10% of the previous step in a reading and the two signs read up to 15% apart; the
@@ -570,31 +570,32 @@ transient each side) read -22.71 and +79.35 MHz/V for the p side's gain and tail
 The gate-referred density is taken at the operating point, although the gain device swings through cutoff
 and the kit's flicker model is not purely a threshold shift. The figures rest on that assumption.
 
-Tails' bias line filtered
--------------------------
-vbn came from the reference's short devices (two 5 um^2 fingers against the tails' 137 um^2), so it carried
-26 nV/rtHz at 100 kHz and 12 nV/rtHz at 1 MHz. A filter of 1 Mohm of rppd into 70 pF of cap_cmim (70 us)
-now sits between the reference and the tails. Its resistor's own noise, about 3 nV/rtHz at 100 kHz behind
-the capacitor, is the largest part left. A filter on the tails' gates cannot be charged at enable within
-the start-up row, so the vbn reference and its own PMOS master run while en is low (105 uA more from vdd
-while disabled), the filter stays charged, and en switches the tail gates. For about 140 ns after en rises
-the gates charge from vbnref directly, and only then are they switched onto the filter. Fed from the filter
-at once, the empty gates (about 2.5 pF) would pull it down 14 mV for a whole time constant.
+Tails' bias line not filtered yet
+---------------------------------
+vbn comes from the reference's short devices (two 5 um^2 fingers against the tails' 137 um^2), so it
+carries 26 nV/rtHz at 100 kHz and 12 nV/rtHz at 1 MHz, which sets the close-in noise. A filter of 1 Mohm
+of rppd into 70 pF of cap_cmim (70 us) was built between the reference and the tails. A filter on the
+tails' gates cannot be charged at enable within the start-up row, so the vbn reference got its own PMOS
+master and ran while en was low, and en switched the tail gates: for about 140 ns they charged from the
+reference directly, and only then went onto the filter. With it, the model bench at slow_hot read a
+measured Leeson corner of 46 kHz (line and tails about equal) and -120.88 dBc/Hz at 1 MHz, against
+-114.38 dBc/Hz without it, and the chain read t90 of 16.6 and 28.5 ns at typical (signoff sim runs).
 
-With the filter in, the model bench at slow_hot read a measured Leeson corner of 45 kHz at the phase-noise
-point (code 19), shared about equally by the line and the tail devices, and -120.89 dBc/Hz at 1 MHz
-against -113.85 dBc/Hz with the device corner. The chain at slow_hot read t90 of 22.0 and 41.1 ns at codes
-0 and 63 (signoff sim runs, schematic bias).
+It cost more simulation time than the CI allows. Its 21 transistors, and the filter node, made every
+transient of the whole macro about 25% slower (a 34 ns tone at slow_hot took 6.83 s against 5.35 s), and
+the clean-clone CI of commit 21acdd8 took 254 CPU-minutes against 200. The filter is out of the design
+until the tuning benches cost less, and it is listed as open. The power-up repair it also gave is made
+with an interlock of three devices instead (next note).
 
 Varactor oxide from power-up
 ----------------------------
-With en tied high and the supply ramped in 10 us, the tails used to come up with the supply while the gate
-bias still charged its 42 us filter. At slow_cold the tails reached 90% of their current 9.2 us into the
-ramp, with the gates at 0.080 V against 1.115 V settled, and a run of the macro started there at vtune
-1.0 V read 1.623 V across the varactor oxide. With the tails behind their own 70 us filter they reach 90%
-350 us into the ramp, when the gates are within 1.1 mV of their bias, and the same run reads 0.661 V
-(tuning-noise bench, slow_cold, signoff sim runs before and after). The gates settle within 4 mV 288 us
-into the ramp at slow_cold.
+With en tied high and the supply ramped in 10 us, the tails came up with the supply while the gate bias
+still charged its 42 us filter. At slow_cold the tails reached 90% of their current 9.2 us into the ramp,
+with the gates at 0.080 V against 1.115 V settled, and a run of the macro started there at vtune 1.0 V
+read 1.623 V across the varactor oxide (tuning-noise bench, signoff sim run). The settled swing puts about
+0.55 V across the oxide at vtune 1.0 V, so the gates need only be above about 0.4 V when the tank starts.
+An inverter on ivar, with 4 um long devices, now holds vbn low until ivar crosses about half the supply.
+At enable the gates have long been at their bias, so it never acts then.
 
 Trim search: start, code 0, gaps and rails
 ------------------------------------------
@@ -631,5 +632,5 @@ on its way to 0.833 V. The vcm replica now runs at 50 uA with the same 0.25 V dr
 finger at the same density), which lowers their saturation voltage by 22 mV. The chain now reads its
 margin against each tail's own saturation voltage from the same run and prints ``cml_margin_mv``, a
 project row at 50 mV: 123.0 mV at typical and 99.1 mV at slow_hot, with the typical power at 8.643 mW
-(signoff sim runs of the chain bench before the tails' bias filter was merged). The CML-to-CMOS stage is
+(signoff sim runs of the chain bench). The CML-to-CMOS stage is
 a mirror-loaded comparator whose tail leaves saturation by design, so the row leaves it out.

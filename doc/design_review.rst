@@ -240,11 +240,12 @@ still open.
      - The upconversion is measured. Each slow source (a gain device, a tail device and the tails' bias
        line) gets a small series gate voltage in settled transients of each tank, and its frequency
        sensitivity times its gate-referred .noise density gives its term. The penalty is a model
-       function with known-answer tests. The tails' bias line, which set the close-in noise, is
-       filtered.
+       function with known-answer tests. A filter on the tails' bias line, which sets the close-in
+       noise, was built and measured but left out for CI time (design notes).
      - The model bench's ``*_fc_khz`` and ``*_share_*_pct`` figures at the points that decide each row,
        for both tanks, at every corner; ``pn_1mhz_device_fc_dbc`` and ``penalty_100k_fc0_db`` print the
-       two bounds. The tuning_penalty row is not met and is listed as open.
+       two bounds. The tuning_penalty row is not met, and the line's filter is not in; both are listed
+       as open.
    * - The drawn bank is not monotonic (19 to 20 steps back by 2 LSB at typical) and its carry steps set
        the worst trim residual, so the drift row fails at the ss and bcs crossing.
      - high
@@ -258,9 +259,8 @@ still open.
    * - Settling from power-up was never measured, and the varactor oxide from power-up with the tank
        running was not known.
      - high
-     - The tails' bias now comes up through its own 70 us filter, slower than the varactor gates' 42 us,
-       so the tank reaches full swing only once the gates are at their bias. The datasheet states the
-       power-up order.
+     - An inverter on ivar holds the tails off until the gates' bias crosses about half the supply, so
+       the tank never starts on gates far below their bias. The datasheet states the power-up order.
      - ``tuning_noise.powerup_settle_us`` at every corner and the project's powerup_oxide row (at most
        1.5 V), from a 10 us supply ramp with en tied high.
    * - A start held high through reset launched a search after reset and lost code_in.

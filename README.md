@@ -4,8 +4,7 @@ skirttrim is a trimmed 2.44 GHz differential Colpitts VCO hard macro in IHP SG13
 the synthesizer of a low-power ISM transceiver. A 6-bit cap_cmim bank, set once at production test, places
 the band, and a small inversion-mode MOS varactor only tracks drift, so K0 stays small and the tuning path
 adds little FM noise. The varactor's gates are biased from a quiet replica through a 0.2 Mohm, 210 pF
-filter, which keeps the tuning path's noise near 9 kohm of equivalent resistance at 100 kHz, and the tails'
-bias comes through a 1 Mohm, 70 pF filter of its own, which keeps the reference's noise off the tone. The core (pair,
+filter, which keeps the tuning path's noise near 9 kohm of equivalent resistance at 100 kHz. The core (pair,
 tails, bank and varactor) is drawn by one klayout.db script and every bench simulates its extraction. The
 coil is a lumped 6 nH model with a Q of 12 at 2.44 GHz and stays outside the drawn core.
 
@@ -35,7 +34,7 @@ gives the frequency at every code and tuning voltage and the phase-noise estimat
 | bank | circuits/bank.spice | binary-weighted 2.85 um cap_cmim units with dummies, one switch per bit, switch nodes biased at vdd/2 when off (written by scripts/write_bank.py) |
 | varactor | circuits/varactor.spice | AC-coupled inversion-mode varactor pair, 1.5 kohm rppd feed from vtune, gates biased from ivar through 9 kohm a side |
 | core | circuits/core.spice | pair, bank and varactor, the drawn cell |
-| bias | circuits/bias.spice | cascode reference from iref, one gate branch per block (the core and follower references held at their tails' drain voltage), the tails' bias filter (1 Mohm, 70 pF, its reference kept running while en is low, with a 140 ns fast path at enable), the varactor gate bias (replica loop, kept running while en is low, and a 0.2 Mohm, 210 pF filter) on ivar, and vcm |
+| bias | circuits/bias.spice | cascode reference from iref, one gate branch per block (the core and follower references held at their tails' drain voltage), an interlock that holds the tails off from power-up until ivar crosses half the supply, the varactor gate bias (replica loop, kept running while en is low, and a 0.2 Mohm, 210 pF filter) on ivar, and vcm |
 | follower | circuits/follower.spice | one NMOS source follower per side |
 | buffer | circuits/buffer.spice | AC-coupled CML pair with rppd loads into 100 fF a side |
 | divider | circuits/divider.spice | AC-coupled CML divide-by-8 and a CML-to-CMOS stage into 20 fF |
