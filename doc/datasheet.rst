@@ -102,8 +102,9 @@ and the codes the row judges, with the corner and code where it was read. The la
 the figure comes from the transistors (the extracted core with schematic blocks around it), from the model
 or from the logic. Every phase-noise figure is an estimate built from .noise, tank Q, amplitude and
 Leeson's equation. The stretch rows are goals and gate nothing. The table is written by
-scripts/write_results.py from the values of the CI run of commit c2a7d12 (a clean clone, `signoff run
-signoff/skirttrim.toml`), which ended with SIGNOFF PASS.
+scripts/write_results.py from the values of the CI run of commit 092ce53 (a clean clone, `signoff run
+signoff/skirttrim.toml`), which ended with SIGNOFF OPEN: the tuning_penalty row misses at every corner and
+is listed as open with its reason.
 
 .. include:: results_table.rst
 
@@ -154,8 +155,10 @@ The noise of the reference current enters through the bias lines, and through th
 most of the upconverted term. The figures assume the bench's 50 uA from 1 Mohm and 0.5 pF, and a noisier
 reference raises the estimate.
 
-At the worst point of each corner that run printed the terms below (model, from block runs of the
-extracted core).
+At the point that decides the phase_noise row at each corner, the CI run of commit 092ce53 printed the
+terms below (model, from block runs of the extracted core). At typical and slow_hot a source at that
+point read non-linear, so the row took the device-corner bound there, which the terms above it do not
+add up to.
 
 .. list-table::
    :header-rows: 1
@@ -167,75 +170,88 @@ extracted core).
      - fast_cold
      - plan
    * - point (code, vtune)
-     - 30, 0.739 V
-     - 22, 0.991 V
-     - 19, 0.662 V
-     - 35, 0.742 V
+     - 20, 0.656 V
+     - 22, 0.995 V
+     - 16, 0.711 V
+     - 29, 0.431 V
      -
    * - loss resistance Rp
-     - 931 ohm
+     - 1002 ohm
      - 932 ohm
+     - 960 ohm
+     - 1015 ohm
      - 920 ohm
-     - 961 ohm
-     - 920 ohm
-   * - loaded Q
-     - 10.32
-     - 10.35
-     - 10.23
-     - 10.50
+   * - loaded Q, with the pair's reactance
+     - 12.02
+     - 11.36
+     - 11.51
+     - 12.45
      - 10
    * - amplitude, differential peak
-     - 1.102 V
+     - 1.195 V
      - 1.071 V
-     - 1.039 V
-     - 1.172 V
+     - 1.098 V
+     - 1.231 V
      - 0.8 V
-   * - noise factor F
-     - 3.51
+   * - small-signal noise factor F
+     - 3.77
      - 3.83
-     - 3.36
-     - 3.75
-     - 4
-   * - 1/f corner fc
+     - 3.49
+     - 3.95
+     - 4 (large-signal)
+   * - device drain-noise corner
      - 5.48 MHz
      - 5.93 MHz
      - 5.25 MHz
      - 5.87 MHz
      - 300 kHz
+   * - measured Leeson corner
+     - 54.5 kHz
+     - 2.95 MHz
+     - 686 kHz
+     - 1.67 MHz
+     -
    * - K0
-     - 35.6 MHz/V
-     - 24.1 MHz/V
-     - 39.0 MHz/V
-     - 33.4 MHz/V
+     - 38.9 MHz/V
+     - 24.0 MHz/V
+     - 39.2 MHz/V
+     - 38.6 MHz/V
      - 48 MHz/V
    * - S_v/(4kT) at 100 kHz
-     - 8.54 kohm
+     - 8.53 kohm
      - 8.70 kohm
      - 8.73 kohm
-     - 8.55 kohm
+     - 8.54 kohm
      - 10 kohm
-   * - thermal and flicker term at 1 MHz
-     - -114.09 dBc/Hz
-     - -114.28 dBc/Hz
-     - -113.12 dBc/Hz
-     - -115.04 dBc/Hz
-     - -117.3 dBc/Hz
+   * - thermal term at 1 MHz
+     - -123.30 dBc/Hz
+     - -123.49 dBc/Hz
+     - -122.09 dBc/Hz
+     - -124.72 dBc/Hz
+     -
+   * - upconverted flicker at 1 MHz
+     - -133.01 dBc/Hz
+     - -115.95 dBc/Hz
+     - -120.47 dBc/Hz
+     - -119.39 dBc/Hz
+     -
    * - FM term at 1 MHz
-     - -131.36 dBc/Hz
-     - -135.50 dBc/Hz
-     - -129.42 dBc/Hz
-     - -133.40 dBc/Hz
+     - -130.58 dBc/Hz
+     - -135.55 dBc/Hz
+     - -129.37 dBc/Hz
+     - -132.15 dBc/Hz
      - -127.2 dBc/Hz
-   * - estimate at 1 MHz
+   * - estimate at 1 MHz (the row)
+     - -115.06 dBc/Hz
+     - -115.20 dBc/Hz
      - -114.01 dBc/Hz
-     - -114.25 dBc/Hz
-     - -113.02 dBc/Hz
-     - -114.98 dBc/Hz
+     - -118.10 dBc/Hz
      - -116.9 dBc/Hz
 
-The 1/f corner of the 0.13 um gain devices is far above the plan's, and the larger settled amplitude
-makes up for it. The estimate against offset at each corner's worst point, with the FM term and the
-fixed-capacitor tank drawn apart:
+The tails' bias line sets the upconverted term wherever it was measured (85 to 98% of it), because it
+carries the reference's own noise to the tails, and a filter on it is listed as open. The estimate against
+offset at each corner's deciding point, from the same run, with the FM term and the fixed-capacitor tank
+drawn apart (the total takes the measured sensitivities there, linear or not):
 
 .. image:: phase_noise.png
    :width: 70%
@@ -320,7 +336,7 @@ Errors before and after trim
 Curves
 ------
 
-These come from the same CI run of commit c2a7d12, by scripts/plot_datasheet.py, which names each plot's
+These come from the CI run of commit 092ce53, by scripts/plot_datasheet.py, which names each plot's
 runs in doc/datasheet_plots.txt. They are transistor runs of the extracted core with the schematic blocks
 around it.
 

@@ -50,82 +50,81 @@ gives the frequency at every code and tuning voltage and the phase-noise estimat
 
 ## Results
 
-Every figure below comes from the `signoff run` of CI on a clean clone of commit c2a7d12 (empty HOME), which
-ended with SIGNOFF PASS for skirttrim.toml (28 of 28 rows, 3 of 3 faults caught) and SIGNOFF OPEN for
-core.toml on its 'tool:' lvs item alone. The core (pair, tails, bank and varactor) is simulated from its own
-extraction of the drawn layout (the kit's KLayout devices with Magic's wiring capacitance); the bias,
-follower, buffer and divider are schematics with estimated wire loads. The model rows are estimates from
-the model, built from block runs of those same netlists at each corner; every phase-noise figure is an
-estimate built from .noise, tank Q, amplitude and Leeson's equation. The trim rows come from the RTL in
-Icarus and from the routed netlist of the stock OpenROAD flow, which times the kit's slow and fast corners
-itself, so they sit in the typical column. Two later clean-clone CI runs, of commits 209bd00 and 3bb7157
-(the last change to code and comments; later commits touch only documents), ended the same way. The first
-printed the same value for every row; the second differed in the last digit of two (start-up at typical
-35.67 ns, tail margin 288.0 mV).
+Every figure below comes from the `signoff run` of CI on a clean clone of commit 092ce53 (empty HOME), which
+ended with SIGNOFF OPEN for skirttrim.toml (29 of 30 rows met; the tuning_penalty row is open and listed,
+and 2 of 2 faults were caught, the gate-resistor fault being planted only at a release while its row is
+open) and SIGNOFF OPEN for core.toml on its 'tool:' lvs item alone. The core (pair, tails, bank and
+varactor) is simulated from its own extraction of the drawn layout (the kit's KLayout devices with Magic's
+wiring capacitance); the bias, follower, buffer and divider are schematics with estimated wire loads. The
+model rows are estimates from the model, built from block runs of those same netlists at each corner; every
+phase-noise figure is an estimate built from .noise, tank Q, amplitude and Leeson's equation. The trim rows
+come from the RTL in Icarus and from the routed netlist of the stock OpenROAD flow, which times the kit's
+slow and fast corners itself, so they sit in the typical column.
 Each cell is the worst over the codes a row names, at the corner named; a blank cell is a corner the row
 does not judge. The table is printed by
 `python3 scripts/write_results.py build/signoff/skirttrim/spec/values.csv --run ... --markdown`.
 
 | row | figure | typical | slow_cold | slow_hot | fast_cold | limit |
 |---|---|---|---|---|---|---|
-| startup | chain.t90_ns | 35.66 | 43.28 | 50.32 | 26.04 | at most 100 ns |
-| tail_margin | chain.tail_margin_mv |  | 287.9 |  |  | at least 50 mV |
-| power | chain.supply_mw | 8.514 |  |  |  | at most 9 mW |
-| function_typical | chain.swing_mvpp | 542.1 |  |  |  | at least 400 mV |
+| startup | chain.t90_ns | 37.37 | 42.76 | 50.95 | 27.02 | at most 100 ns |
+| tail_margin | chain.tail_margin_mv |  | 288.1 |  |  | at least 50 mV |
+| power | chain.supply_mw | 8.643 |  |  |  | at most 9 mW |
+| function_typical | chain.swing_mvpp | 539 |  |  |  | at least 400 mV |
 | function | chain.divide_ratio | 8 | 8 | 8 | 8 | at least 7.99, at most 8.01 |
-| coverage_low | tuning.f_low_mhz | 2185.6 | 2112.4 | 2109.35 | 2268.96 | at most 2300 MHz |
-| coverage_high | tuning.f_high_mhz | 2695.92 | 2637.64 | 2630.63 | 2765.59 | at least 2600 MHz |
-| overlap | tuning.overlap_mhz | 8.87 | 7.61 | 6.48 | 11.29 | at least 3 MHz |
-| overlap_mismatch | carries.overlap_mhz | 8.68 |  |  |  | at least 3 MHz |
-| k0 | k0.k0_max_mhz_per_v | 53 | 50.45 | 50.06 | 58.07 | at most 75 MHz/V |
-| drift | drift.margin_mhz | 3.41 | 4.64 |  | 4.12 | at least 3 MHz |
-| phase_noise | model.pn_1mhz_dbc | -114.01 | -114.25 | -113.02 | -114.98 | at least -150 dBc/Hz, at most -108 dBc/Hz |
-| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | -114.01 | -114.25 | -113.02 | -114.98 | at most -112 dBc/Hz |
-| tuning_penalty | model.penalty_100k_db | 0.504 | 0.492 | 0.46 | 0.559 | at most 1 dB |
-| tuning_penalty_stretch (stretch) | model.penalty_100k_db | 0.504 | 0.492 | 0.46 | 0.559 | at most 0.5 dB |
+| coverage_low | tuning.f_low_mhz | 2185.49 | 2112.3 | 2109.24 | 2268.83 | at most 2300 MHz |
+| coverage_high | tuning.f_high_mhz | 2695.82 | 2637.56 | 2630.56 | 2765.44 | at least 2600 MHz |
+| overlap | tuning.overlap_mhz | 8.86 | 7.6 | 6.47 | 11.29 | at least 3 MHz |
+| overlap_mismatch | carries.overlap_mhz | 8.69 |  |  |  | at least 3 MHz |
+| k0 | k0.k0_max_mhz_per_v | 53.03 | 50.5 | 50.12 | 57.91 | at most 75 MHz/V |
+| drift | drift.margin_mhz | 3.4 | 4.64 |  | 4.11 | at least 3 MHz |
+| phase_noise | model.pn_1mhz_dbc | -115.06 | -115.2 | -114.01 | -118.1 | at least -150 dBc/Hz, at most -108 dBc/Hz |
+| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | -115.06 | -115.2 | -114.01 | -118.1 | at most -112 dBc/Hz |
+| tuning_penalty | model.penalty_100k_db | 1.371 | 1.219 | 1.262 | 2.763 | at most 1 dB |
+| tuning_penalty_stretch (stretch) | model.penalty_100k_db | 1.371 | 1.219 | 1.262 | 2.763 | at most 0.5 dB |
 | model_agreement | model.freq_error_pct | 0.251 | 0.259 | 0.255 | 0.188 | at most 0.5 % |
 | trim_bench | trimbench.failed | 0 |  |  |  | at most 0 |
-| trim_bench_cases | trimbench.passed | 13 |  |  |  | at least 8 |
+| trim_bench_cases | trimbench.passed | 18 |  |  |  | at least 8 |
 | trim_reset | trimreset.unknown_bits | 0 |  |  |  | at most 0 |
-| trim_setup_slack | trimflow.setup_slack_ns | 0.2179 |  |  |  | at least 0 ns |
-| trim_hold_slack | trimflow.hold_slack_ns | 0.0682 |  |  |  | at least 0 ns |
+| trim_setup_slack | trimflow.setup_slack_ns | 0.2313 |  |  |  | at least 0 ns |
+| trim_hold_slack | trimflow.hold_slack_ns | 0.0678 |  |  |  | at least 0 ns |
 | trim_route | trimflow.route_violations | 0 |  |  |  | at most 0 |
 | loop_gain (project row) | chain.loop_gain |  |  | 1.51 |  | at least 1.5 |
 | oxide (project row) | chain.oxide_v | 1.231 | 1.167 | 1.162 | 1.299 | at most 1.5 V |
-| varactor_oxide (project row) | tuning.varactor_oxide_v | 1.31 | 1.446 | 1.4 | 1.216 | at most 1.5 V |
-| enable_oxide (project row) | tuning_noise.enable_oxide_v | 1.317 | 1.468 | 1.41 | 1.221 | at most 1.5 V |
+| varactor_oxide (project row) | tuning.varactor_oxide_v | 1.31 | 1.446 | 1.4 | 1.215 | at most 1.5 V |
+| enable_oxide (project row) | tuning_noise.enable_oxide_v | 1.315 | 1.467 | 1.409 | 1.218 | at most 1.5 V |
+| powerup_oxide (project row) | tuning_noise.powerup_oxide_v | 1.162 | 1.205 | 1.154 | 1.165 | at most 1.5 V |
 | bias_stability (project row) | stability.least_phase_margin_deg | 69.1 | 88.6 | 79.1 | 67.2 | at least 45 deg |
 | tuning_noise (project row) | tuning_noise.r_eq_100k_kohm | 8.532 | 8.694 | 8.727 | 8.55 | at most 10 kohm |
-| gate_drop (project row) | tuning_noise.gate_drop_mv | 0.614 | 0.19 | 0.38 | 0.798 | at most 5 mV |
-| supply_margin (project row) | drift.supply_margin_mhz | 3.25 | 4.1 |  | 3.92 | at least 3 MHz |
-| startup (core.toml) | core_startup.t90_ns | 35.9 | 43.53 | 51.08 | 26.2 | at most 100 ns |
+| gate_drop (project row) | tuning_noise.gate_drop_mv | 0.613 | 0.19 | 0.38 | 0.798 | at most 5 mV |
+| supply_margin (project row) | drift.supply_margin_mhz | 3.24 | 4.09 |  | 3.92 | at least 3 MHz |
+| cml_margin (project row) | chain.cml_margin_mv | 123 | 128.9 | 99.2 | 129.9 | at least 50 mV |
+| startup (core.toml) | core_startup.t90_ns | 37.54 | 42.81 | 51.3 | 27.19 | at most 100 ns |
 
-The same run printed the plan's other budgets. The tuning path's equivalent resistance at 1 MHz was 6.35
-to 7.61 kohm and the gate bias moved 0.16 to 2.06 mV over 1.14 to 1.26 V. The gate bias runs while en is
-low, so the gates were within 4 mV of their final value at enable (`tune_settle_us` 0 at every corner),
-and every other bias line settled within 137 ns of enable. The gate-bias loop had a phase margin of 67.2 to
-88.6 degrees. The loop gain at code 0 was 2.80 to 3.44. The drift bench trimmed to codes 23, 16 and 34 at
-typical, slow_cold and fast_cold. The crossed corners, run outside CI, are in doc/crossings.rst.
+The phase-noise rows now rest on the measured flicker upconversion. At the point that decides each row the
+model bench stepped each slow source's gate and read its sensitivity in both tanks. The tails' shared bias
+line dominates it: at 1 MHz its term was -115.95 to -120.47 dBc/Hz at slow_cold, slow_hot and fast_cold
+(98% of the upconverted term, a Leeson corner of 0.7 to 2.9 MHz), against a thermal term of -122.1 to
+-124.7 dBc/Hz, because the line carries the reference's noise (26 nV/rtHz at 100 kHz) and moves the tone by
+up to 220 MHz/V. The varactor also turns that amplitude noise into phase, so the varactor tank's line
+sensitivity ran above the fixed tank's (by 31% at slow_hot and 40% at fast_cold), and the penalty read 1.22
+to 2.76 dB against 1 dB. At
+typical, slow_cold and slow_hot a source at the deciding point read non-linear (a signs or doubling
+mismatch over 10%, at sensitivities near zero or with a strong bend), so those rows took their bounds: the
+device's drain-noise corner for phase_noise where measured, no corner for tuning_penalty. fast_cold was
+linear throughout. A filter on the line (1 Mohm, 70 pF) took the line's share away in signoff sim runs
+(-120.88 dBc/Hz at slow_hot, a 46 kHz corner) but made every macro transient about 25% slower, and is left
+out until the tuning benches cost less; both rows are listed in signoff/pending.
 
-At the worst phase-noise point of each corner the model bench printed the noise budget: Rp 920 to 961 ohm,
-loaded Q 10.2 to 10.5, a settled amplitude of 1.04 to 1.17 V differential peak (0.59 to 0.72 mW in the
-tank's loss), F 3.4 to 3.8, a 1/f corner of 5.2 to 5.9 MHz (the gain device), K0 24 to 39 MHz/V and an
-equivalent resistance of 8.5 to 8.7 kohm at 100 kHz. The thermal and flicker term at 1 MHz was -113.1 to
--115.0 dBc/Hz and the FM term -129.4 to -135.5 dBc/Hz. The plan had budgeted F = 4, a 1/f corner of 300 kHz
-and 0.8 V; the corner is far above it (design notes), and the larger amplitude carries the estimate.
-The model's frequency came within 0.26% of the transistors at every point checked (codes 0, 31 and 63 at
-both tuning ends and 10 to 16 judged points a corner), and within 0.25% at all 128 points of the tuning
-bench at typical. The tuning penalty (0.46 to 0.56 dB) is almost all the varactor path's loss: its loaded Q
-is about 4% below the fixed-capacitor tank's. The stretch penalty of 0.5 dB is not reached at typical
-(0.504 dB) and fast_cold (0.559 dB); stretch rows gate nothing.
-
-The trim bench ran 13 cocotb cases on Icarus from the model's tables at typical, slow_hot and fast_cold
-(tests/cases/trim_tables, written by scripts/write_trim_tables.py from this run's model bench), and every
-case passed. The three trims ended at codes 23, 15 and 34. The reset test left no output unknown, and the
-stock flow routed trim_search (986 cells) with no violation, a worst setup slack of 0.218 ns and a worst
-hold slack of 0.068 ns with a 5% derate. The planted faults were each caught: the tail-reference slip
-(power), the gate resistors drawn 5 um wide (tuning penalty of 3.5 to 3.9 dB at every corner) and the
-inverted compare in trim_search (trim bench).
+From a 10 us supply ramp with en tied high, the varactor gates settled within 4 mV after 186.8 to 291.9 us,
+and the interlock held the tails off until 31.9 to 34.2 us, with the gates at 0.47 to 0.51 V. The macro
+started there at vtune 1.0 V read at most 1.205 V across the varactor oxide (slow_cold). The gate-bias
+loop runs while en is low, so `tune_settle_us` read 0 at every corner, and every other bias line settled
+within 130 ns of enable. The trim bench ran 18 cocotb cases on Icarus (13 before, and five new ones for the
+start, code 0, div_clk gap, residual limit and falling tune_ready faults), all passing, and the stock flow routed trim_search (1370 cells) with no
+violation, 0.2313 ns of setup slack and 0.0678 ns of hold slack. The least CML tail margin was 99.2 mV
+(slow_hot), measured against each tail's own saturation voltage. The planted faults were each caught: the
+tail-reference slip (power), the inverted compare in trim_search (trim bench) and, in core.toml, the bank
+unit on its neighbour's bit (the kit's LVS deck).
 
 ## Running it
 
@@ -150,11 +149,14 @@ CI (`.ci/run`) installs what it uses, checks the generated bank netlist against 
 extracts and matches the core (`make layout extract lvs`), runs `make test`, then `signoff run` whole on
 each configuration in `signoff/` (`core.toml`, the drawn core alone with its start-up row, and
 `skirttrim.toml`, the macro with every row), prints `signoff/pending` and last the CPU time it used.
-On this 8-core machine the run of commit 3bb7157 (empty HOME) took 1639 s of wall time (27 minutes) and
-10514 s of user and 90 s of system time, 176.7 CPU-minutes in all (the runs of c2a7d12 and 209bd00 took
-168.8 and 180.2), which fits the 200 CPU-minutes that a 2-core machine's 120 minutes allow. The longest single bench run (k0 at one corner) takes about 10
-CPU-minutes; the model bench takes 2.4 to 3.2 minutes a corner, and runs again at every corner for the
-gate-resistor fault, and the trim flow about 3.5.
+On this 8-core machine the run of commit 092ce53 (empty HOME) took about 34 minutes of wall time and
+11892 s of user and 78 s of system time, 199.5 CPU-minutes in all. That is at the 200 CPU-minutes that a
+2-core machine's 120 minutes allow, with no headroom left, and it is listed as open (ci_time). The runs of
+one bench at every corner added up to k0 45.5, tuning 39.0, model 25.7, carries 22.9 (8 samples), chain
+19.6, drift 17.8, tuning_noise 6.0 and trimflow 5.3 CPU-minutes. The model bench takes 5.8 to 7.0
+CPU-minutes a corner, against the 6 aimed at; the gate-resistor fault that would rerun it at every corner
+is planted only at a release while its row is open. An earlier run of commit 21acdd8, with a filter on the
+tails' bias line, took 254 CPU-minutes, and the filter was taken out.
 
 The drawn core's lvs item stays open with a 'tool:' reason: signoff 1.6c cannot read the kit's isolbox in
 the schematic, so the kit's own KLayout LVS deck stands in (`make lvs`, run by CI before sign-off). The deck
@@ -171,7 +173,7 @@ and `make crossings` (the crossed corners, outside CI, recorded in doc/crossings
 testbenches in `benches/blocks/` are plain ngspice decks for designing one block at a time.
 
 The trim logic goes through the kit's stock OpenROAD flow on ihp-sg13g2 in the trimflow bench
-(`signoff sim signoff/skirttrim.toml trimflow --corner typical`, about 4 CPU-minutes). Its configuration and
+(`signoff sim signoff/skirttrim.toml trimflow --corner typical`, about 6 CPU-minutes). Its configuration and
 constraints are in `flow/trim_search/`, and it prints the worst setup and hold slack over the slow and fast
 corners and the detailed router's violations.
 
