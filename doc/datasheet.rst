@@ -265,7 +265,10 @@ and en may be tied high. With the supply, iref and en ramped together in 10 us, 
 of their bias after ``tuning_noise.powerup_settle_us`` and the tails reach 90% of their current after
 ``tuning_noise.powerup_tails_up_us``. A run of the macro started at code 0 and vtune 1.0 V with the gates
 where the ramp leaves them at that moment reads ``tuning_noise.powerup_oxide_v`` across the varactor
-oxide, which the powerup_oxide row holds to 1.5 V. The figures at each corner are in the results table.
+oxide, which the powerup_oxide row holds to 1.5 V. In the CI run of commit 092ce53 the gates settled after
+186.8 us (fast_cold) to 291.9 us (slow_hot), the tails came up after 31.9 to 34.2 us with the gates at 0.47
+to 0.51 V, and the oxide read at most 1.205 V (slow_cold). Wait at least the settling time at the slow
+corner, 300 us, before a trim.
 
 The gate-bias loop runs while en is low (48.5 uA), so once the supply has been up for the settling time
 above, en starts the tank within the startup row's 100 ns with the gates already at their bias.
