@@ -564,8 +564,10 @@ def write_curve(path, item, device_spectra, celsius):
 # Series gate voltages that stand for each source's slow threshold fluctuation: the tails' shared bias
 # line, a tail device and a gain device of the p side. One tail alone unbalances the pair, so its shift
 # bends with the voltage (3.5 kHz/mV^2 against a slope of 56 kHz/mV in the fixed tank at fast_cold, where
-# 1 mV read the two signs 12% apart), and its step is 0.5 mV. The line moves both tails alike and reads
-# linear at 1 mV. The gain device moves the tone least and reads linear at 4 mV.
+# 1 mV read the two signs 12% apart), and its step is 0.5 mV. The line moves both tails alike and gets
+# 1 mV. Where a slope is near zero or bends strongly (typical, code 20; slow_cold, code 12) no step
+# resolvable here passes the check, and the row takes its bound. The gain device moves the tone least and
+# read linear at 4 mV at every corner.
 SOURCE_STEPS = {"line": 1e-3, "tail": 0.5e-3, "gain": 4e-3}
 # Each source steps +1, -1 and +2 times its step, and plateaus with every source at zero open the run
 # and follow each group, so the start-up's slow residue is taken out by interpolation. The opening

@@ -43,9 +43,10 @@ XMoffn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * tails held off from power-up until the gate bias is near its level
 * With en tied high the tails would come up with the supply, while the gates still charge through their
 * 42 us filter, and the tank's swing would meet gates far below their bias (1.62 V of oxide at slow_cold
-* and vtune 1.0 V). The inverter trips near half the supply, which keeps the oxide near 1 V, and at enable
-* the gates have long been at their bias, so it never acts then.
-* 4 um long devices keep the through current small while ivar crosses the threshold
+* and vtune 1.0 V). The inverter trips with ivar near 0.5 V, which keeps the oxide near 1.2 V, and at
+* enable the gates have long been at their bias, so it never acts then.
+* 4 um long devices keep the through current small while ivar crosses the threshold; the PMOS is twice
+* as wide, which puts the threshold a little under half the supply
 XMgatep gatelow ivar vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 XMgaten gatelow ivar vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 * 2 um holds vbn near 0 V against the branch's 80 uA
