@@ -46,7 +46,8 @@ Ports
      - 50 uA reference current into the bias block
    * - outp, outn
      - out
-     - buffered differential tone, CML, into 100 fF a side
+     - buffered differential tone, CML, into 100 fF a side; the swing of the function_typical row
+       (``chain.swing_mvpp``) is the differential peak-to-peak of outp minus outn
    * - divclk
      - out
      - tone divided by 8, CMOS levels into 20 fF, for trim_search's div_clk
@@ -295,8 +296,10 @@ power-up. The steps are:
    and raises done. The first six set the bits, and the last counts the code above the result, or code 0
    when no bit was kept (six windows when every bit was kept). If error is high, the part fails. Error
    means that the divided clock stopped or paused in a window, that tune_ready timed out or fell during
-   the windows, or that the kept code's count lies more than 8 counts (8 MHz) from the target, which a
-   target beyond the band's reach or too large a step of the bank leaves.
+   the windows, or that the kept code's count lies more than 8 counts (8 MHz) from the target. A target
+   beyond the band's reach leaves that, and so can a target near the middle of one of the drawn bank's
+   carry steps wider than 16 MHz, even after a correct search. Those steps reach 18.9 MHz at typical
+   (transistors, in the tuning run that the trim_search document names).
 6. Read code and store it. At every later power-up, code_in carries the stored code, and code follows it
    until the next start.
 
@@ -328,7 +331,8 @@ Errors before and after trim
      - from the code chosen at 27 C, 2.44 GHz stays inside the tuning range at -40 C and 85 C (drift row)
    * - supply pushing
      - after trim
-     - the part is trimmed at 1.20 V and judged at 1.14 V and 1.26 V (supply_margin row)
+     - the part is trimmed at 1.20 V and 27 C and judged at 1.14 V and 1.26 V at -40 C and 85 C
+       (supply_margin row)
    * - K0
      - after trim
      - the synthesizer's loop sees the trimmed code's slope; at most 75 MHz/V at every code (k0 row)

@@ -279,9 +279,8 @@ still open.
    * - A target that no code reaches ended on a rail code with error low, and tune_ready falling during a
        search was ignored. The plan's eight windows and 70 us disagreed with the logic's seven.
      - medium
-     - error rises when the kept code's count lies more than 8 counts from the target (half the largest
-       step the bank may have, plus one count) and when tune_ready falls. The documents say seven windows
-       and about 60 us, as the logic does.
+     - error rises when the kept code's count lies more than 8 counts from the target and when
+       tune_ready falls. The documents say seven windows and about 60 us, as the logic does.
      - cocotb cases ``target_above_band``, ``target_below_band``, ``residual_limit`` and
        ``tune_ready_falls``.
    * - The LVS stand-in never checked that the isolated wells' rings reach vdd, and the extraction copied
@@ -307,3 +306,8 @@ still open.
      - low
      - The datasheet states it.
      - The datasheet's section on tuning.
+   * - The trim_search document said the bank's steps fit the 8-count residual limit; carry steps reach
+       18.9 MHz, so targets near their middles can fail.
+     - low
+     - The documents state the steps and which targets can err.
+     - The tuning bench's code ranges.

@@ -17,17 +17,34 @@ opens at a rising edge of the divided clock (33 reads 2444 and 34 reads 2435), a
 windows open late in its cycle (2445 and 2436).
 
 At the end the count of the kept code must lie within RESIDUAL_LIMIT (8 counts) of the target, or
-error is raised. A correct search on a monotonic bank leaves at most half a step plus one count, and 8
-counts allows steps up to 14 MHz, half again the slow corner's LSB of 9.2 MHz at 2.44 GHz. Steps grow as
-the cube of the frequency, so the allowance is tighter for targets near the top of the band than at the
-production target of 2440. A target beyond either end
-of the band therefore ends on code 0 or 63 with error, where a tester would otherwise store a rail code as
-a good trim. The bank's own steps must stay inside that allowance. On the model's tables of the CI run
-of c2a7d12 (tests/cases/trim_tables), the trim bench's searches at 2440 kept counts 7, 0 and 5 from the
-target at typical, slow_hot and fast_cold (the model puts codes 23, 15 and 34 at 6.2, 0.6 and 4.9 MHz
-from 2.44 GHz). The Python search on the same tables, at a window phase of 0.5 and targets 2300 to 2600,
-ends with error only for targets that fall in the drawn bank's widest steps (2532 to 2534 at slow_hot,
-2599 and 2600 at typical).
+error is raised. A target beyond either end of the band therefore ends on code 0 or 63 with error, where
+a tester would otherwise store a rail code as a good trim. On a monotonic bank the counts of the two codes
+around the target differ by less than their step plus two counts, and the nearer lies at most half that
+difference from the target, so 8 counts holds every target while the steps stay within 16 MHz (the
+simpler bound of half a step plus one count gives 14 MHz).
+
+The drawn bank's carry steps are wider than that. The tuning bench's run at typical (``signoff sim
+signoff/skirttrim.toml tuning --corner typical`` of commit 0b58aa8, 2026-12-26, transistors: the extracted
+core with schematic blocks; its coverage and overlap figures equal those of the CI run of commit 092ce53)
+read the same 9 of the 63 steps wider than 14 MHz at both ends of the tuning range, and these wider than 16
+MHz: code 0 to 1 (18.4 and 18.9 MHz at vtune 0.2 and 1.0 V, between 2.64 and 2.70 GHz), 5 to 6 (18.3 and
+18.8 MHz, 2.57 to 2.62 GHz), 43 to 44 (17.5 and 17.9 MHz, 2.27 to 2.32 GHz), 35 to 36 (16.6 and 17.1 MHz,
+2.32 to 2.37 GHz) and, at 1.0 V only, 2 to 3 (16.2 MHz). The bench prints each code's range, from which
+these steps are read. The crossings record gives 17.4 MHz from code 35 to 36 at slow_bcs_cold (ss
+transistors with bcs passives, 1.14 V, -40 C), where 2440 trims to code 35. So a part whose target, 2440
+included, falls near the middle of such a step can end with error and fail the trim after a correct search,
+as the windows happen to fall against the divided clock. From 19 MHz up some target in the step ends with
+error whatever the windows' phases.
+
+On the model's tables of the CI run of c2a7d12 (tests/cases/trim_tables), the trim bench's searches at 2440
+kept counts 7, 0 and 5 from the target at typical, slow_hot and fast_cold (the model puts codes 23, 15 and
+34 at 6.2, 0.6 and 4.9 MHz from 2.44 GHz). The Python search on the same tables, run once outside CI at
+window phases of 0, 0.25, 0.5, 0.75 and 0.95 for every whole-MHz target between the frequencies of codes 63
+and 0, ends with error for targets near the middles of the steps from code 0 to 1, 5 to 6 and 43 to 44, low
+in the band as well as high, some of them at some phases only: 2297 or 2298, 2598 to 2601 and 2671 to 2674
+at typical, 2219 or 2220, 2531 to 2534 and 2606 to 2609 at slow_hot, and 2380 or 2381, 2668 to 2671 and 2739
+to 2741 at fast_cold. At typical it also ends with error for 2346, in the step from 35 to 36, at a phase of
+0.95.
 
 The RTL is rtl/trim_search.sv. Yosys reads it with read_slang and Icarus runs it.
 

@@ -2,11 +2,12 @@
 // for 256 reference cycles, and the bit is kept while the count reaches the target. A last window counts
 // the code above the result, or code 0 when no bit was kept, and the nearer of the two neighbours is kept
 // (the lower on a tie). error flags a dead or paused div_clk, a missing or falling tune_ready, and a kept
-// code whose count lies farther from the target than a correct search can leave.
+// code whose count lies more than RESIDUAL_LIMIT from the target.
 module trim_search #(
-    // A correct search leaves the kept code within half a step of the target, plus one count of
-    // quantisation. We allow steps up to 14 MHz, half again the slow corner's 9.2 MHz LSB at 2.44 GHz, so
-    // a kept count more than 8 away means the target lies beyond the band or the bank has a step too large.
+    // The counts of the two codes around the target differ by less than their step plus two counts, and
+    // a correct search keeps the nearer, so 8 counts holds every target while the steps stay within 16 MHz.
+    // A kept count more than 8 away means the target lies beyond the band, or near the middle of a wider
+    // step; the drawn bank's carry steps reach about 19 MHz (trim_search document).
     parameter logic [11:0] RESIDUAL_LIMIT = 12'd8
 ) (
     input  logic        clk_ref,

@@ -5,7 +5,8 @@ from .measure import MeasureError
 
 BITS = 6
 TOP_CODE = 2**BITS - 1
-# half the largest step the bank may have (14 MHz) plus one count, as trim_search's RESIDUAL_LIMIT
+# as trim_search's RESIDUAL_LIMIT: it holds every target while the steps stay within 16 MHz, and the drawn
+# bank's carry steps are wider (trim_search document)
 RESIDUAL_LIMIT = 8
 
 
@@ -79,7 +80,7 @@ def kept_reading(code, windows):
 
 
 def out_of_reach(code, windows, target=2440, limit=RESIDUAL_LIMIT):
-    """Whether the kept code's count lies farther from the target than a correct search can leave."""
+    """Whether the kept count lies more than limit counts from the target, where trim_search raises error."""
     return abs(kept_reading(code, windows) - target) > limit
 
 
