@@ -159,8 +159,9 @@ is planted only at a release while its row is open. An earlier run of commit 21a
 tails' bias line, took 254 CPU-minutes, and the filter was taken out. A later clean-clone run, of commit
 40de76c (documents and comments only since 092ce53), passed on another 8-core machine of the same kind in
 73 minutes of wall time with 28138 s of user and 180 s of system time, 472 CPU-minutes, with the same
-figures; there the tuning bench alone at typical (`signoff sim`) took about 33 minutes of one core, against
-about 10 a corner in the run of 092ce53, so the benches cost some 2.4 to 3 times as much on that machine.
+figures. There the tuning bench alone at typical (`signoff sim`, one ngspice at full load) took 25 minutes
+of wall time, against 39.0 CPU-minutes for its four corners in the run of 092ce53, so the benches cost
+about 2.4 to 2.5 times as much on that machine.
 
 The drawn core's lvs item stays open with a 'tool:' reason: signoff 1.6c cannot read the kit's isolbox in
 the schematic, so the kit's own KLayout LVS deck stands in (`make lvs`, run by CI before sign-off). The deck
